@@ -1,0 +1,18 @@
+rieta energy: five triggers at 10 MHz after wake-up
+.param vdd=1.2 vcas=1.8
+.include ../circuits/rieta_tx.sp
+.include fixture.inc
+
+vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+vrst rst_in 0 {vdd}
+ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
+vtrig trig_in 0 pulse(0 {vdd} 170n 50p 50p 20n 100n)
+
+.save v(trig_pin) v(vdd_src) i(vvdd) v(vcas_src) i(vvcas) v(vref_src) i(vvref)
+.tran 1p 680n
+.control
+set num_threads=1
+run
+wrdata energy.dat v(trig_pin) v(vdd_src) i(vvdd) v(vcas_src) i(vvcas) v(vref_src) i(vvref)
+.endc
+.end

@@ -1,0 +1,41 @@
+* rieta_tx top level: blocks, coils, decoupling and estimated leads
+
+.include ../build/rieta_seq.spice
+
+.subckt rieta_tx VDD VCAS VSS IREF EN CLK RST_N TRIG RDY OUT
+
+* wake-up sequencer, kit cells
+xseq VDD VSS CLK RST_N EN bias_en trig_en RDY rieta_seq
+
+* analog chain
+xbias VDD VCAS VSS IREF bias_en vcn vcp vgc tx_bias
+xshaper VDD VSS TRIG trig_en vcn vcp pulse tx_shaper
+xdriver VDD VSS pulse drive tx_driver
+xpa VDD VSS drive vgc d x OUT tx_pa_core
+xdecap vl1d VSS vgc tx_decap
+
+* coils, with the network values retuned for the stack's own drain capacitance
+xl1 l1a l1b rieta_ind l=0.18n
+xl2 l2a l2b rieta_ind l=0.36n
+xl3 l3a l3b rieta_ind l=4.0n
+
+* leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq
+xlead_feed VDD vl1 rieta_lead l=66p r=0.11
+xlead_decap vl1 vl1d rieta_lead l=13p r=0.022
+xlead_l1s vl1 l1a rieta_lead l=26p r=0.044
+xlead_l1d l1b d rieta_lead l=26p r=0.044
+xlead_l2d d l2a rieta_lead l=26p r=0.044
+xlead_l2x l2b x rieta_lead l=26p r=0.044
+xlead_l3o OUT l3a rieta_lead l=26p r=0.044
+xlead_l3s l3b VSS rieta_lead l=26p r=0.044
+
+* wire loads between blocks, 0.2 fF/um of Metal3 over substrate
+cw_bias_en bias_en VSS 30f
+cw_trig_en trig_en VSS 30f
+cw_vcn vcn VSS 20f
+cw_vcp vcp VSS 20f
+cw_pulse pulse VSS 6f
+cw_drive drive VSS 15f
+cw_vgc vgc VSS 40f
+cw_rdy RDY VSS 20f
+.ends rieta_tx

@@ -1,0 +1,32 @@
+import sys
+
+from measure.post import read, run, setting
+from measure.pulse import duration, inband_fraction, vpp
+from measure.waveform import mean, rising_edges, window
+
+LEAD = 0.2e-9
+REST = 0.5e-9
+
+
+def measure():
+    t, (trig, out, drain, middle, ground) = read("pulse.dat", 5)
+    vdd = setting("VDD")
+
+    edge = rising_edges(t, trig)[-1]
+    start, end = edge - LEAD, t[-1]
+    times, pulse = window(t, out, start, end)
+    swing = vpp(t, out, start, end)
+
+    return {
+        "vpp_v": swing,
+        "vpp_over_vdd": swing / vdd,
+        "inband_pct": 100 * inband_fraction(times, pulse),
+        "duration_ns": 1e9 * duration(times, pulse),
+        "vds_lv_max_v": float((middle - ground).max()),
+        "vds_hv_max_v": float((drain - middle).max()),
+        "mid_rest_v": mean(t, middle - ground, edge - REST, edge),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(run(measure))

@@ -1,0 +1,18 @@
+PYTHON ?= python3
+SEQ_CELLS_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: seq test-measure
+
+seq: build/rieta_seq.spice
+
+# abc stalls when TMPDIR points elsewhere on these machines
+build/rieta_seq.json: rtl/rieta_seq.sv scripts/synth_seq.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/rieta_seq.yosys.log -c scripts/synth_seq.tcl
+
+build/rieta_seq.spice: build/rieta_seq.json scripts/seq_netlist.py
+	$(PYTHON) scripts/seq_netlist.py $< $(SEQ_CELLS_SPICE) $@
+
+test-measure:
+	$(PYTHON) -m pytest -q $(wildcard tests/test_measure*.py)

@@ -1,0 +1,295 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SIGMA = 75e-12
+F0 = 6.85e9
+
+
+def uneven_grid(*pieces):
+    t = np.concatenate([np.arange(start, stop, step) for start, stop, step in pieces])
+    return np.unique(np.round(t, 15))
+
+
+def write_wrdata(path, t, *columns):
+    with open(path, "w") as file:
+        for row in zip(t, *columns):
+            file.write("".join(f" {row[0]:.12e} {value:.12e}" for value in row[1:]) + " \n")
+
+
+def bump(t, center, width):
+    return np.exp(-((t - center) ** 2) / (2 * width**2))
+
+
+def run_post(name, folder, **settings):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
+                "SIGNOFF_VCAS": "1.8"})
+    env.update({f"SIGNOFF_{key}": value for key, value in settings.items() if value is not None})
+    result = subprocess.run([sys.executable, "-m", f"measure.{name}"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    if result.returncode == 0:
+        for line in result.stdout.splitlines():
+            key, value = line.split(" = ")
+            figures[key] = float(value)
+    return result.returncode, figures
+
+
+# pulse
+
+def pulse_record(first_amplitude, last_amplitude, early_bumps, late_bumps):
+    """Two triggers at 1 and 4 ns, each followed by a cosine burst 1 ns later.
+
+    The middle node rests at 0.7 V and ramps to 0.9 V over the 0.5 ns before the
+    second trigger; early_bumps and late_bumps are (middle, drain - middle) peaks
+    added near 1.9 ns and 5.2 ns. The inner ground bounces with the late peak.
+    """
+    t = uneven_grid((0, 3e-9, 1e-11), (3e-9, 8e-9, 0.5e-12))
+    trig = 1.2 * (np.interp(t, [0.975e-9, 1.025e-9, 2.5e-9, 2.55e-9, 3.975e-9, 4.025e-9],
+                            [0, 1, 1, 0, 0, 1]))
+    out = (first_amplitude * bump(t, 2e-9, SIGMA) * np.cos(2 * np.pi * F0 * (t - 2e-9))
+           + last_amplitude * bump(t, 5e-9, SIGMA) * np.cos(2 * np.pi * F0 * (t - 5e-9)))
+    ground = 0.02 + 0.2 * bump(t, 5.2e-9, 50e-12)
+    rest = np.interp(t, [3.5e-9, 4e-9], [0.7, 0.9])
+    middle = ground + rest + early_bumps[0] * bump(t, 1.9e-9, 50e-12) + late_bumps[0] * bump(t, 5.2e-9, 50e-12)
+    drain = middle + 1.2 + early_bumps[1] * bump(t, 1.9e-9, 50e-12) + late_bumps[1] * bump(t, 5.2e-9, 50e-12)
+    return t, trig, out, drain, middle, ground
+
+
+@pytest.mark.parametrize("first, last, early, late, lv_max, hv_max", [
+    (1.6, 1.1, (0.5, 1.9), (0.2, 1.2), 1.2, 3.1),
+    (1.1, 1.6, (0.3, 1.2), (0.3, 1.9), 1.2, 3.1),
+    (1.1, 1.6, (0.1, 0.4), (0.4, 1.1), 1.3, 2.3),
+    (1.6, 1.1, (0.8, 1.0), (0.1, 1.6), 1.5, 2.8),
+])
+def test_pulse_post_measures_the_last_pulse(tmp_path, first, last, early, late, lv_max, hv_max):
+    t, *columns = pulse_record(first, last, early, late)
+    write_wrdata(tmp_path / "pulse.dat", t, *columns)
+
+    status, figures = run_post("pulse_post", tmp_path, VDD="1.08")
+
+    fine = np.linspace(4.5e-9, 5.5e-9, 200001)
+    swing = last * np.ptp(bump(fine, 5e-9, SIGMA) * np.cos(2 * np.pi * F0 * (fine - 5e-9)))
+    spread = 1 / (2 * math.sqrt(2) * math.pi * SIGMA)
+    inband = norm.cdf((10.6e9 - F0) / spread) - norm.cdf((3.1e9 - F0) / spread)
+
+    assert status == 0
+    assert figures["vpp_v"] == pytest.approx(swing, rel=1e-3)
+    assert figures["vpp_over_vdd"] == pytest.approx(swing / 1.08, rel=1e-3)
+    assert figures["inband_pct"] == pytest.approx(100 * inband, abs=0.1)
+    assert figures["duration_ns"] == pytest.approx(2e9 * SIGMA * math.sqrt(2 * math.log(10)), abs=0.002)
+    assert figures["vds_lv_max_v"] == pytest.approx(lv_max, abs=2e-3)
+    assert figures["vds_hv_max_v"] == pytest.approx(hv_max, abs=2e-3)
+    assert figures["mid_rest_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["no file", "no vdd", "four columns", "nan", "no trigger", "short lead"])
+def test_pulse_post_fails_on_bad_input(tmp_path, case):
+    t, *columns = pulse_record(1.0, 1.0, (0.1, 0.1), (0.1, 0.1))
+    vdd = "1.2"
+    if case == "no vdd":
+        vdd = None
+    elif case == "four columns":
+        columns = columns[:4]
+    elif case == "nan":
+        columns[1][4000] = np.nan
+    elif case == "no trigger":
+        columns[0] = np.zeros_like(t)
+    elif case == "short lead":
+        keep = t > 3.7e-9
+        t, columns = t[keep], [column[keep] for column in columns]
+    if case != "no file":
+        write_wrdata(tmp_path / "pulse.dat", t, *columns)
+
+    status, _ = run_post("pulse_post", tmp_path, VDD=vdd)
+    assert status != 0
+
+
+# shaper
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 30e-12), (30e-12, 40e-12)])
+def test_shaper_post_measures_the_gate_above_the_inner_ground(tmp_path, rise, fall):
+    t = uneven_grid((0, 1e-10, 5e-12), (1e-10, 4e-10, 0.5e-12), (4e-10, 1e-9, 5e-12))
+    gate_swing = np.interp(t, [1.5e-10, 1.5e-10 + rise, 2.1e-10 + rise, 2.1e-10 + rise + fall], [0, 1.2, 1.2, 0])
+    ground = 0.3 * t / 1e-9
+    write_wrdata(tmp_path / "shaper.dat", t, gate_swing + ground, ground)
+
+    status, figures = run_post("shaper_post", tmp_path)
+
+    assert status == 0
+    assert figures["width_ps"] == pytest.approx(1e12 * (rise / 2 + 60e-12 + fall / 2), abs=1e-3)
+    assert figures["rise_ps"] == pytest.approx(1e12 * 0.8 * rise, abs=1e-3)
+    assert figures["fall_ps"] == pytest.approx(1e12 * 0.8 * fall, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["no file", "three columns", "empty", "two pulses"])
+def test_shaper_post_fails_on_bad_input(tmp_path, case):
+    t = np.linspace(0, 1e-9, 2001)
+    gate = np.interp(t, [2e-10, 2.4e-10, 3e-10, 3.4e-10], [0, 1.2, 1.2, 0])
+    columns = [gate, np.zeros_like(t)]
+    if case == "three columns":
+        columns.append(np.zeros_like(t))
+    elif case == "two pulses":
+        columns[0] = gate + np.interp(t, [6e-10, 6.4e-10, 7e-10, 7.4e-10], [0, 1.2, 1.2, 0])
+    if case == "empty":
+        (tmp_path / "shaper.dat").write_text("")
+    elif case != "no file":
+        write_wrdata(tmp_path / "shaper.dat", t, *columns)
+
+    status, _ = run_post("shaper_post", tmp_path)
+    assert status != 0
+
+
+# energy
+
+def energy_record(edges, stop):
+    """Triggers at `edges`; VDD carries 10 MHz and 30 MHz current tones against a 10 MHz ripple.
+
+    The trigger ramps take 2 ns, so the sub-ns steps resolve them. A 2 mA start-up
+    current flows before 200 ns, which the window must leave out.
+    """
+    t = uneven_grid((0, stop, 0.3e-9), (0.15e-9, stop, 0.7e-9))
+    trig = np.zeros_like(t)
+    for edge in edges:
+        trig = np.maximum(trig, np.interp(t, [edge - 1e-9, edge + 1e-9, edge + 20e-9, edge + 22e-9],
+                                          [0, 1.2, 1.2, 0], left=0, right=0))
+    omega = 2 * np.pi * 10e6
+    vdd = 1.2 + 0.05 * np.sin(omega * t)
+    idd = -(1e-3 + 0.4e-3 * np.sin(omega * t) + 0.3e-3 * np.sin(3 * omega * t)
+            + np.interp(t, [190e-9, 200e-9], [2e-3, 0]))
+    vcas, icas = np.full_like(t, 1.8), np.full_like(t, -5e-6)
+    vref, iref = np.full_like(t, 1.2), np.full_like(t, -10e-6)
+    return t, trig, vdd, idd, vcas, icas, vref, iref
+
+
+def test_energy_post_averages_the_last_four_periods(tmp_path):
+    edges = [20e-9 + 100e-9 * k for k in range(6)]
+    write_wrdata(tmp_path / "energy.dat", *energy_record(edges, 630e-9))
+
+    status, figures = run_post("energy_post", tmp_path)
+
+    per_pulse = (1.2 * 1e-3 + 0.05 * 0.4e-3 / 2 + 1.8 * 5e-6 + 1.2 * 10e-6) * 100e-9
+    assert status == 0
+    assert figures["pulse_pj"] == pytest.approx(1e12 * per_pulse, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["four edges", "short record", "uneven edges", "no file", "six columns"])
+def test_energy_post_fails_on_bad_input(tmp_path, case):
+    edges = [20e-9 + 100e-9 * k for k in range(6)]
+    stop = 630e-9
+    if case == "four edges":
+        edges = edges[2:]
+    elif case == "short record":
+        stop = 600e-9
+    elif case == "uneven edges":
+        edges[3] += 5e-9
+    columns = energy_record(edges, stop)
+    if case == "six columns":
+        columns = columns[:7]
+    if case != "no file":
+        write_wrdata(tmp_path / "energy.dat", *columns)
+
+    status, _ = run_post("energy_post", tmp_path)
+    assert status != 0
+
+
+# wakeup
+
+BURSTS = (150e-9, 250e-9, 350e-9)
+CARRIER = 5e9
+
+
+def wakeup_record(amplitudes, starts=BURSTS):
+    """EN rises through half height at 10.5 ns; each burst is four whole cycles of a 5 GHz sine."""
+    pieces = [(0, 400e-9, 1e-9)] + [(start - 1e-9, start + 2e-9, 1e-12) for start in starts]
+    t = uneven_grid(*pieces)
+    enable = np.interp(t, [10e-9, 11e-9], [0, 1.2])
+    out = np.zeros_like(t)
+    for start, amplitude in zip(starts, amplitudes):
+        inside = (t >= start) & (t <= start + 4 / CARRIER)
+        out[inside] = amplitude * np.sin(2 * np.pi * CARRIER * (t[inside] - start))
+    return t, enable, out
+
+
+@pytest.mark.parametrize("amplitudes, settled_burst", [
+    ((0.5, 0.95, 1.0), 1),
+    ((1.25, 1.05, 1.0), 1),
+    ((1.0, 0.5, 1.0), 0),
+    ((1.0, 1.0, 0.5), 2),
+])
+def test_wakeup_post_finds_the_first_settled_burst(tmp_path, amplitudes, settled_burst):
+    write_wrdata(tmp_path / "wakeup.dat", *wakeup_record(amplitudes))
+
+    status, figures = run_post("wakeup_post", tmp_path)
+
+    level = 0.2 * max(amplitudes) / amplitudes[settled_burst]
+    start = BURSTS[settled_burst] + math.asin(level) / (2 * math.pi * CARRIER)
+    assert status == 0
+    assert figures["t_wake_ns"] == pytest.approx(1e9 * (start - 10.5e-9), abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["one burst", "burst before en", "no file", "nan"])
+def test_wakeup_post_fails_on_bad_input(tmp_path, case):
+    if case == "one burst":
+        columns = wakeup_record((1.0,), starts=(150e-9,))
+    elif case == "burst before en":
+        columns = wakeup_record((1.0, 1.0), starts=(5e-9, 150e-9))
+    else:
+        columns = wakeup_record((1.0, 1.0, 1.0))
+    if case == "nan":
+        columns[2][10] = np.nan
+    if case != "no file":
+        write_wrdata(tmp_path / "wakeup.dat", *columns)
+
+    status, _ = run_post("wakeup_post", tmp_path)
+    assert status != 0
+
+
+# sleep
+
+def sleep_record(stop, inner_peak, outer_peak):
+    """Supply currents as ngspice reports them, negative when delivered, and the pin current
+    through a series source, positive into the pin. Start-up current ends at 150 ns."""
+    t = uneven_grid((0, stop, 0.37e-9), (0.1e-9, stop, 1.3e-9))
+    idd = -(2e-6 + np.interp(t, [140e-9, 150e-9], [5e-6, 0]) + 1e-6 * np.sin(2 * np.pi * 40e6 * t))
+    icas = np.full_like(t, -0.3e-6)
+    iref = np.full_like(t, 0.05e-6)
+    pin = 1.2 + inner_peak * bump(t, stop - 50e-9, 2e-9) + outer_peak * bump(t, 100e-9, 2e-9)
+    return t, idd, icas, iref, pin
+
+
+@pytest.mark.parametrize("inner_peak, outer_peak", [(0.05, 0.1), (0.1, 0.05)])
+def test_sleep_post_averages_the_last_100_ns(tmp_path, inner_peak, outer_peak):
+    write_wrdata(tmp_path / "sleep.dat", *sleep_record(300e-9, inner_peak, outer_peak))
+
+    status, figures = run_post("sleep_post", tmp_path)
+
+    assert status == 0
+    assert figures["idd_vdd_ua"] == pytest.approx(2.0, abs=2e-4)
+    assert figures["idd_vcas_ua"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["iref_ua"] == pytest.approx(0.05, abs=1e-6)
+    assert figures["idd_ua"] == pytest.approx(2.35, abs=2e-4)
+    assert figures["iref_pin_v"] == pytest.approx(1.2 + inner_peak, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["short record", "no file", "three columns", "text"])
+def test_sleep_post_fails_on_bad_input(tmp_path, case):
+    columns = sleep_record(80e-9 if case == "short record" else 300e-9, 0.0, 0.0)
+    if case == "three columns":
+        columns = columns[:4]
+    if case == "text":
+        (tmp_path / "sleep.dat").write_text(" 0 a 0 b 0 c 0 d\n 1 a 1 b 1 c 1 d\n")
+    elif case != "no file":
+        write_wrdata(tmp_path / "sleep.dat", *columns)
+
+    status, _ = run_post("sleep_post", tmp_path)
+    assert status != 0
