@@ -15,9 +15,9 @@ xpa VDD VSS drive vgc d x OUT tx_pa_core
 xdecap vl1d VSS vgc tx_decap
 
 * coils, with the network values retuned for the stack's own drain capacitance
-xl1 l1a l1b rieta_ind l=0.18n
-xl2 l2a l2b rieta_ind l=0.36n
-xl3 l3a l3b rieta_ind l=4.0n
+xl1 l1a l1b rieta_ind l=0.19n
+xl2 l2a l2b rieta_ind l=0.33n
+xl3 l3a l3b rieta_ind l=3.0n
 
 * leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq
 xlead_feed VDD vl1 rieta_lead l=66p r=0.11

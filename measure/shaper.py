@@ -44,3 +44,21 @@ def width_at_half(t, v):
         rise=float(rise_end[0] - rise_start[-1]),
         fall=float(fall_end[0] - fall_start[-1]),
     )
+
+
+def time_above(t, v, level):
+    """Total time that v spends above level, with each crossing interpolated."""
+    t, v = checked(t, v)
+    up = crossings(t, v, level, rising=True)
+    down = crossings(t, v, level, rising=False)
+    edges = sorted([(x, 1) for x in up] + [(x, -1) for x in down])
+    total, since = 0.0, t[0] if v[0] > level else None
+    for when, sense in edges:
+        if sense > 0:
+            since = when
+        elif since is not None:
+            total += when - since
+            since = None
+    if since is not None:
+        total += t[-1] - since
+    return float(total)

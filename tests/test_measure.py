@@ -8,7 +8,7 @@ from measure.energy import mean_current, supply_energy
 from measure.fano import fractional_bandwidth, gamma_min
 from measure.psd import psd_lines_dbm_per_mhz
 from measure.pulse import bursts, duration, inband_fraction, vpp
-from measure.shaper import width_at_half
+from measure.shaper import time_above, width_at_half
 from measure.sweep import optimum_load
 from measure.waveform import crossings, mean, read_wrdata, uniform, window
 
@@ -448,3 +448,37 @@ def test_psd_rejects_bad_input(case):
         arguments = {"r_load": 0}
     with pytest.raises(ValueError):
         psd_lines_dbm_per_mhz(t, v, **arguments)
+
+
+# time above a level
+
+def test_time_above_trapezoid():
+    t = np.array([0.0, 10e-12, 50e-12, 150e-12, 190e-12, 300e-12])
+    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
+    # half height is crossed 20 ps into each 40 ps ramp, at 30 ps and 170 ps
+    assert time_above(t, v, 0.6) == pytest.approx(140e-12, rel=1e-9)
+
+
+def test_time_above_two_pulses_add():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where((t > 100e-12) & (t < 200e-12), 1.0, 0.0) + np.where((t > 500e-12) & (t < 800e-12), 1.0, 0.0)
+    assert time_above(t, v, 0.5) == pytest.approx(400e-12, abs=3e-12)
+
+
+def test_time_above_counts_a_pulse_still_high_at_the_end():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where(t > 900e-12, 1.0, 0.0)
+    assert time_above(t, v, 0.5) == pytest.approx(100e-12, abs=2e-12)
+
+
+def test_time_above_is_zero_below_the_level():
+    t = np.linspace(0, 1e-9, 11)
+    assert time_above(t, np.full(11, 0.2), 0.5) == 0.0
+
+
+def test_time_above_rejects_nan():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.zeros(11)
+    v[3] = np.nan
+    with pytest.raises(ValueError):
+        time_above(t, v, 0.5)
