@@ -9,7 +9,7 @@ ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
 vtrig trig_in 0 pulse(0 {vdd} 170n 50p 50p 20n 100n)
 
 .save v(trig_pin) v(vdd_src) i(vvdd) v(vcas_src) i(vvcas) v(vref_src) i(vvref)
-.tran 1p 680n
+.tran 20p 680n
 .control
 set num_threads=1
 run

@@ -9,7 +9,7 @@ ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
 vtrig trig_in 0 pwl(0 0 170n 0 170.05n {vdd})
 
 .save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin)
-.tran 10p 173n
+.tran 20p 173n
 .control
 set num_threads=1
 run

@@ -40,6 +40,8 @@ xbias vdd vcas vss iref bias_en vcn vcp vgc tx_bias
 xshaper vdd vss trig trig_en vcn vcp pulse tx_shaper
 xdriver vdd vss pulse drive tx_driver
 xpa vdd vss drive vgc d x out tx_pa_core
+cw_pulse pulse vss 6f
+cw_drive drive vss 15f
 xdecap vdd vss vgc tx_decap
 l1 vdd d1 0.25n
 r1 d1 d 0.16

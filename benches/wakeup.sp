@@ -9,7 +9,7 @@ ven en_in 0 pwl(0 0 10n 0 10.1n {vdd})
 vtrig trig_in 0 pwl(0 {vdd} 185n {vdd} 185.05n 0 195n 0 195.05n {vdd})
 
 .save v(en_pin) v(out)
-.tran 1p 198n
+.tran 20p 198n
 .control
 set num_threads=1
 run

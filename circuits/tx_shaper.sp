@@ -9,7 +9,7 @@ xp_gi g gb VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * starved delay
 xp_s1 d1 g VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_st d1 VCN st VSS sg13_lv_nmos w=8u l=0.5u ng=4
+xn_st d1 VCN st VSS sg13_lv_nmos w=3.8u l=0.5u ng=1  ; sets about 100 ps at the switch gate through the driver at tt, slow and fast
 xn_s1 st g VSS VSS sg13_lv_nmos w=2u l=0.13u
 xr_wk d1 wk VSS rppd w=0.5u l=28u b=0
 xn_wk wk g VSS VSS sg13_lv_nmos w=0.5u l=0.13u
@@ -31,10 +31,10 @@ xn_c4 a c3 VSS VSS sg13_lv_nmos w=2u l=0.13u
 xp_c4 a c3 VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * nor
-xp_o1 no b VDD VDD sg13_lv_pmos w=4u l=0.13u
-xp_o2 PULSE a no VDD sg13_lv_pmos w=4u l=0.13u
-xn_o1 PULSE a VSS VSS sg13_lv_nmos w=1u l=0.13u
-xn_o2 PULSE b VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp_o1 no b VDD VDD sg13_lv_pmos w=8u l=0.13u
+xp_o2 PULSE a no VDD sg13_lv_pmos w=8u l=0.13u
+xn_o1 PULSE a VSS VSS sg13_lv_nmos w=2u l=0.13u
+xn_o2 PULSE b VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * bias decoupling
 xc_vcn VCN VSS cap_cmim w=30u l=30u
