@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff clean enfall
 
 all: seq
 
@@ -16,3 +16,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# outside CI: TRIG swept across the fall of EN at the slow and fast corners
+enfall: all
+	signoff sim signoff/rieta.toml enfall --corner slow,fast --at delta=-0.1n,0.05n,0.2n,0.4n,1n --out build/enfall
