@@ -23,7 +23,51 @@ trigger.
                                     +-----------+                                          L3 to VSS
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures from `signoff run signoff/rieta.toml` on commit "Energy bench fires five triggers; pending list; enable-fall make
+target", run on 2026-12-22 in a fresh clone. Every figure is from the schematic (transistors, kit passives, lumped coils,
+estimated leads and wire loads). No layout is drawn yet and the model is not written, so no figure is extracted or from
+the model. Corners: tt (1.2 V, 27 C, VCAS 1.8 V), slow (ss, 1.08 V, -40 C, VCAS 1.71 V, passives wcs) and fast (ff,
+1.32 V, 85 C, VCAS 1.89 V, passives bcs).
+
+| figure | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| Vpp into 50 ohm (V) | at least 1.6 | 1.80 | 0.077 | 2.00 | open at slow |
+| Vpp over VDD | at least 1.0 | 1.50 | 0.07 | 1.51 | met at tt (function_tt), open at slow |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 87.6 | 36.2 | 87.4 | open at slow |
+| supply energy per pulse at 10 MHz (pJ) | at most 40 | 20.2 | | | met |
+| wake-up, EN to a settled pulse (ns) | at most 200 | 115.9 | no value | 115.7 | open at slow |
+| sleep current, all supplies (uA) | at most 5 | 0.52 | 0.44 | 2.26 | met |
+| M1 drain-source peak (V) | at most 1.32 | 1.286 | 1.101 | 1.389 | open at fast |
+| M2 drain-source peak (V) | at most 3.3 | 1.20 | 1.08 | 1.32 | met |
+| switch gate width at half height (ps) | 75 to 105 | 102.5 | 95.4 | 93.4 | met |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 25 to 132 | | | open |
+| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.24 | 0.47 | 0.27 | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 1.80 | | | missed |
+| optimum load of the stack (ohm) | inside 2 to 60 | 11.4 | 26.5 | | met |
+| Bode-Fano fractional bandwidth at -10 dB | at least 1.095 | 6.84 | 2.87 | | met |
+| PSD at 1 MHz PRF (dBm/MHz) | at most -41.3 | | | | model not built |
+
+The mismatch row ran at the typical process corner at 1.08 and 1.32 V and at -40 and 85 C. At 1.08 V and -40 C the width
+spread from 25 to 132 ps and 3 samples gave no single pulse, at 1.32 V and 85 C it spread from 92 to 114 ps. The slow
+corner forms no pulse because the switch gate pulse sits on the cliff of the six-inverter taper
+(see the design note on the slow-corner cliff), and M1's peak at fast comes from the cascode gate sitting at VCAS
+(see the note on the middle node). Both are listed in `signoff/pending` with the fixes that are not built yet.
+
+CPU time of that run, one thread per ngspice run, 25.2 core-minutes in all and 4 min 44 s of wall time on 6 cores:
+
+| bench | runs | CPU (min) |
+|---|---|---|
+| pulse | 3 | 4.0 |
+| shaper | 123 | 6.8 |
+| energy | 1 | 4.7 |
+| wakeup | 3 | 4.9 |
+| sleep | 3 | 3.1 |
+| sweep | 2 | 0.8 |
+| fano | 2 | 0.8 |
+
+The whole of `.ci/run` on a fresh clone took CI_WALL of wall time.
 
 ## Running
 
