@@ -124,4 +124,7 @@ that is not built. It is listed in ``signoff/pending``.
        pulse. The switch stays on for hundreds of picoseconds and L1 stores several times its normal current.
      - tx_bias delays its power-down by more than 1 ns after bias_en falls, so the bias outlives the trigger
        gate, and the weak fixed leg bounds the width in any case.
-     - TRIG swept across the fall of EN (``make enfall``, written, *not run yet*)
+     - TRIG swept across the fall of EN (``make enfall``, run on the schematic at slow and fast with TRIG
+       0.1 ns before to 1 ns after the fall). At fast a trigger up to 0.2 ns after the fall fired a normal pulse
+       (88 to 89 ps above VDD/2 at the switch gate) and later ones were blocked. At slow the gate stayed below
+       60 ps above VDD/2. No pulse was stretched, and the cascode's peak stayed at 1.32 V at fast.
