@@ -1,35 +1,41 @@
 .subckt tx_shaper VDD VSS TRIG TRIG_EN VCN VCP PULSE
-
 * trigger gate
-xn_g1 gb TRIG gs VSS sg13_lv_nmos w=6u l=0.13u  ; stacked pair drives both paths
-xn_g2 gs TRIG_EN VSS VSS sg13_lv_nmos w=6u l=0.13u  ; as above
-xp_g1 gb TRIG VDD VDD sg13_lv_pmos w=3u l=0.13u  ; gb rises on the trailing edge only
-xp_g2 gb TRIG_EN VDD VDD sg13_lv_pmos w=3u l=0.13u  ; as above
-xn_gi g gb VSS VSS sg13_lv_nmos w=2.4u l=0.13u  ; falls on the trailing edge only
-xp_gi g gb VDD VDD sg13_lv_pmos w=12u l=0.2u  ; 0.2 um halves the length-spread mismatch of 0.13 um
+xn_g1 gb TRIG gs VSS sg13_lv_nmos w=4u l=0.13u
+xn_g2 gs TRIG_EN VSS VSS sg13_lv_nmos w=4u l=0.13u
+xp_g1 gb TRIG VDD VDD sg13_lv_pmos w=2u l=0.13u
+xp_g2 gb TRIG_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_gi g gb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_gi g gb VDD VDD sg13_lv_pmos w=4u l=0.13u
 
-* starved delay of the rising edge
-xp_s1 d1 g VDD VDD sg13_lv_pmos w=5.4u l=0.2u  ; same as the copy
-xn_st d1 VCN st VSS sg13_lv_nmos w=2u l=1u  ; starve device, 1 um to match the diode, above the switch to avoid charge sharing
-xn_s1 st g VSS VSS sg13_lv_nmos w=7.5u l=0.13u  ; same as the copy
-xr_wk d1 wk VSS rppd w=0.5u l=6.7u b=0  ; weak fixed leg, 3.6 kohm keeps the pulse under 200 ps with no bias at all
-xn_wk wk g VSS VSS sg13_lv_nmos w=3u l=0.13u  ; switch of the weak leg
-xn_s2 b d1 VSS VSS sg13_lv_nmos w=3.9u l=0.13u  ; switching point set with the pmos below
-xp_s2 b d1 VDD VDD sg13_lv_pmos w=9.6u l=0.2u  ; rise of b ends the pulse
+* starved delay
+xp_s1 d1 g VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_st d1 VCN st VSS sg13_lv_nmos w=3.8u l=0.5u ng=1  ; sets about 100 ps at the switch gate through the driver at tt, slow and fast
+xn_s1 st g VSS VSS sg13_lv_nmos w=2u l=0.13u
+xr_wk d1 wk VSS rppd w=0.5u l=28u b=0
+xn_wk wk g VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xn_s2 d2 d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp_s2 d2 d1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xn_s3 d3 d2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp_s3 d3 d2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_s4 b d3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_s4 b d3 VDD VDD sg13_lv_pmos w=4u l=0.13u
 
-* unstarved copy for the inverted trigger
-xp_c1 c1 gb VDD VDD sg13_lv_pmos w=5.4u l=0.2u  ; copy of the first stage
-xn_c1 c1 gb VSS VSS sg13_lv_nmos w=7.5u l=0.13u  ; copy of the switch, no starve device
-xn_c2 a c1 VSS VSS sg13_lv_nmos w=3.9u l=0.13u  ; copy of the second stage
-xp_c2 a c1 VDD VDD sg13_lv_pmos w=9.6u l=0.2u  ; as above
+* unstarved copy
+xp_c1 c1 gb VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_c1 c1 gb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xn_c2 c2 c1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp_c2 c2 c1 VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xn_c3 c3 c2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp_c3 c3 c2 VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_c4 a c3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_c4 a c3 VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * nor
-xp_o1 no b VDD VDD sg13_lv_pmos w=12u l=0.13u  ; series pair gives about 50 ps rise into the driver's first inverter
-xp_o2 PULSE a no VDD sg13_lv_pmos w=12u l=0.13u  ; as above
-xn_o1 PULSE a VSS VSS sg13_lv_nmos w=5u l=0.13u  ; holds the output low outside the pulse
-xn_o2 PULSE b VSS VSS sg13_lv_nmos w=5u l=0.13u  ; ends the pulse
+xp_o1 no b VDD VDD sg13_lv_pmos w=8u l=0.13u
+xp_o2 PULSE a no VDD sg13_lv_pmos w=8u l=0.13u
+xn_o1 PULSE a VSS VSS sg13_lv_nmos w=2u l=0.13u
+xn_o2 PULSE b VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * bias decoupling
-xc_vcn VCN VSS cap_cmim w=15u l=15u  ; 340 fF takes the starve device's gate charge and still settles in 18 ns
-
+xc_vcn VCN VSS cap_cmim w=30u l=30u
 .ends tx_shaper
