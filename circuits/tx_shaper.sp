@@ -9,7 +9,7 @@ xp_gi g gb VDD VDD sg13_lv_pmos w=4u l=0.13u
 
 * starved delay
 xp_s1 d1 g VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_st d1 VCN st VSS sg13_lv_nmos w=3.8u l=0.5u ng=1  ; sets about 100 ps at the switch gate through the driver at tt, slow and fast
+xn_st d1 VCN st VSS sg13_lv_nmos w=3.8u l=0.5u ng=1  ; about 100 ps at the switch gate in the shaper bench at tt, slow and fast
 xn_s1 st g VSS VSS sg13_lv_nmos w=2u l=0.13u
 xr_wk d1 wk VSS rppd w=0.5u l=28u b=0
 xn_wk wk g VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -67,7 +67,7 @@ CPU time of that run, one thread per ngspice run, 25.2 core-minutes in all and 4
 | sweep | 2 | 0.8 |
 | fano | 2 | 0.8 |
 
-The whole of `.ci/run` on a fresh clone took 6 min 16 s of wall time and 24.2 core-minutes (2026-12-22, 8 cores, exit 0, 131 tests passed, SIGNOFF OPEN).
+The last run of `.ci/run` on a fresh clone with an empty HOME took 353 s of wall time on 8 cores (2026-12-22, exit 0, 131 tests passed, SIGNOFF OPEN).
 
 ## Running
 
