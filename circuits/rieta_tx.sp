@@ -8,10 +8,10 @@
 xseq VDD VSS CLK RST_N EN bias_en trig_en RDY rieta_seq
 
 * analog chain
-xbias VDD VCAS VSS IREF bias_en vcn vcp vgc tx_bias
-xshaper VDD VSS TRIG trig_en vcn vcp pulse tx_shaper
-xdriver VDD VSS pulse drive tx_driver
-xpa VDD VSS drive vgc d x OUT tx_pa_core
+xbias VDD VCAS VSS IREF bias_en vcn vcp vgc vsn tx_bias
+xshaper VDD VSS TRIG trig_en vcn vcp early late tx_shaper
+xdriver VDD VSS early late early_d late_d tx_driver
+xpa VDD VSS early_d late_d vgc vsn d x OUT tx_pa_core
 xdecap vl1d VSS vgc tx_decap
 
 * coils, with the network values retuned for the stack's own drain capacitance
@@ -34,8 +34,11 @@ cw_bias_en bias_en VSS 30f
 cw_trig_en trig_en VSS 30f
 cw_vcn vcn VSS 20f
 cw_vcp vcp VSS 20f
-cw_pulse pulse VSS 6f
-cw_drive drive VSS 15f
+cw_early early VSS 6f
+cw_late late VSS 6f
+cw_early_d early_d VSS 15f
+cw_late_d late_d VSS 15f
+cw_vsn vsn VSS 20f
 cw_vgc vgc VSS 40f
 cw_rdy RDY VSS 20f
 .ends rieta_tx

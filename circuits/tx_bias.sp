@@ -1,4 +1,4 @@
-.subckt tx_bias VDD VCAS VSS IREF BIAS_EN VCN VCP VGC
+.subckt tx_bias VDD VCAS VSS IREF BIAS_EN VCN VCP VGC VSN
 * enable, fast rise, lagging fall
 xn_lag lag BIAS_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
 xp_lag lagp BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -39,4 +39,7 @@ xp_g2 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
 xp_g3 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
 xp_g4 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
+
+* sink bias, off for now
+xn_vsn VSN VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends tx_bias

@@ -1,23 +1,26 @@
-.subckt tx_driver VDD VSS IN OUT
+.subckt tx_driver VDD VSS EARLY_IN LATE_IN EARLY_OUT LATE_OUT
 
-* inverter 1
-xn1 n1 IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  ; at 1 um the edges reached 65 ps and a 90 ps pulse died by inverter 4
-xp1 n1 IN VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1  ; p/n 2.4 evens the rise and fall edges
+* early taper
+xn_e1 e1 EARLY_IN VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_e1 e1 EARLY_IN VDD VDD sg13_lv_pmos w=4.8u l=0.13u
+xn_e2 e2 e1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+xp_e2 e2 e1 VDD VDD sg13_lv_pmos w=12u l=0.13u
+xn_e3 e3 e2 VSS VSS sg13_lv_nmos w=12.5u l=0.13u
+xp_e3 e3 e2 VDD VDD sg13_lv_pmos w=30u l=0.13u
+xn_e4 EARLY_OUT e3 VSS VSS sg13_lv_nmos w=31u l=0.13u
+xp_e4 EARLY_OUT e3 VDD VDD sg13_lv_pmos w=75u l=0.13u
 
-* inverter 2
-xn2 n2 n1 VSS VSS sg13_lv_nmos w=4.4u l=0.13u ng=1  ; taper 2.2
-xp2 n2 n1 VDD VDD sg13_lv_pmos w=10.4u l=0.13u ng=2  ; p/n 2.4
+* late taper, equal in every size
+xn_l1 l1 LATE_IN VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_l1 l1 LATE_IN VDD VDD sg13_lv_pmos w=4.8u l=0.13u
+xn_l2 l2 l1 VSS VSS sg13_lv_nmos w=5u l=0.13u
+xp_l2 l2 l1 VDD VDD sg13_lv_pmos w=12u l=0.13u
+xn_l3 l3 l2 VSS VSS sg13_lv_nmos w=12.5u l=0.13u
+xp_l3 l3 l2 VDD VDD sg13_lv_pmos w=30u l=0.13u
+xn_l4 LATE_OUT l3 VSS VSS sg13_lv_nmos w=31u l=0.13u
+xp_l4 LATE_OUT l3 VDD VDD sg13_lv_pmos w=75u l=0.13u
 
-* inverter 3
-xn3 n3 n2 VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=2  ; taper 2.2
-xp3 n3 n2 VDD VDD sg13_lv_pmos w=23u l=0.13u ng=4  ; p/n 2.4
-
-* inverter 4
-xn4 OUT n3 VSS VSS sg13_lv_nmos w=21u l=0.13u ng=4  ; taper 2.2
-xp4 OUT n3 VDD VDD sg13_lv_pmos w=50u l=0.13u ng=10  ; p/n 2.4
-
-* local decoupling, 2 x 0.6 pF
-xcd1 VDD VSS cap_cmim w=20u l=20u  ; holds the supply through inverter 4's edge
+* local decoupling
+xcd1 VDD VSS cap_cmim w=20u l=20u
 xcd2 VDD VSS cap_cmim w=20u l=20u
-
 .ends tx_driver

@@ -1,12 +1,14 @@
-.subckt tx_pa_core VDD VSS IN VGC D X OUT
+.subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
-* inverters 5 and 6
-* inverter 5 switches late on a rising input and inverter 6 early on a falling one, so the pair trims about 10 ps
-* from the pulse at typical. The taper ahead of them then carries a wider pulse, clear of the width where it collapses.
-xn5 gb IN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; weak pull-down raises the switching point
-xp5 gb IN VDD VDD sg13_lv_pmos w=140u l=0.13u ng=28  ; taper about 2.5 from inverter 4
-xn6 g gb VSS VSS sg13_lv_nmos w=130u l=0.13u ng=26  ; strong pull-down ends the gate pulse in 28 ps at typical
-xp6 g gb VDD VDD sg13_lv_pmos w=280u l=0.13u ng=56  ; 43 ps gate rise into m1 at typical, 1 uA of sleep leakage at fast
+* edge combiner, stage 5
+xn5a gb EARLY n5 VSS sg13_lv_nmos w=80u l=0.13u ng=16
+xn5b n5 LATE VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
+xp5a gb EARLY VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
+xp5b gb LATE VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
+
+* inverter 6
+xn6 g gb VSS VSS sg13_lv_nmos w=130u l=0.13u ng=26
+xp6 g gb VDD VDD sg13_lv_pmos w=280u l=0.13u ng=56
 
 * inverter supply decoupling, 10 x 0.6 pF
 xcd1 VDD VSS cap_cmim w=20u l=20u  ; 6 pF beside inverter 6, which draws 2.2 pC and 31 mA peak per pulse
@@ -20,16 +22,19 @@ xcd8 VDD VSS cap_cmim w=20u l=20u
 xcd9 VDD VSS cap_cmim w=20u l=20u
 xcd10 VDD VSS cap_cmim w=20u l=20u
 
-* m1 switch, 5 x 100 um
-xm1_1 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40  ; 500 um from the optimum-load sweep, 1.4 ohm on at typical
+* m1 switch, 8 x 100 um
+xm1_1 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
 xm1_2 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
 xm1_3 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
 xm1_4 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
 xm1_5 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
+xm1_6 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
+xm1_7 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
+xm1_8 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
 
-* m2 cascode, 10 x 150 um
+* m2 cascode, 16 x 150 um
 * Split into 150 um instances because the model puts a fixed gate resistance in each instance.
-xm2_01 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30  ; 1500 um from the optimum-load sweep, 1.7 ohm on at typical
+xm2_01 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_02 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_03 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_04 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
@@ -39,6 +44,15 @@ xm2_07 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_08 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_09 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_10 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_11 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_12 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_13 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_14 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_15 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+xm2_16 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+
+* middle-node sink while awake
+xn_sink mid VSN VSS VSS sg13_hv_nmos w=1u l=2u
 
 * c1, 3 units (0.2 pF)
 xc1_1 D VSS cap_cmim w=6.63u l=6.63u  ; 67 fF unit for c1, c2 and c3; the stack's own 0.61 pF makes up the rest of the drain capacitance

@@ -5,7 +5,7 @@ from measure.shaper import width_at_half
 
 
 def measure():
-    t, (gate, ground) = read("shaper.dat", 2)
+    t, (trig, gate, ground) = read("shaper.dat", 3)
     shape = width_at_half(t, gate - ground)
     return {
         "width_ps": 1e12 * shape.width,
