@@ -3,9 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test signoff clean enfall
 
-all: seq
+all: seq extract
 
 include mk/seq.mk
+include mk/layout.mk
 
 test: all test-measure signoff
 

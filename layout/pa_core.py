@@ -1,0 +1,332 @@
+"""Draws tx_pa_core: run as `python layout/pa_core.py OUT.gds` with $PDK_ROOT set."""
+
+import os
+import sys
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT, "python"))
+sys.path.append(os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python"))
+os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
+
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+# devices as in the schematic: (finger width um, length um, fingers, instances)
+M1 = (2.5, 0.13, 40, 8)
+M2 = (5.0, 0.45, 30, 16)
+SINK = (1.0, 2.0, 1, 1)
+N5A = (2.5, 0.13, 16, 2)
+N5B = (1.0, 0.13, 40, 2)
+P5 = (5.0, 0.13, 20, 1)
+N6 = (2.5, 0.13, 26, 2)
+P6 = (5.0, 0.13, 56, 1)
+
+# capacitor units: (side um, count)
+C1 = (6.63, 3)
+C2 = (6.63, 3)
+C3 = (6.63, 9)
+DECAP = (20.0, 10)
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# cut size, space and enclosure (nm); arrays use the larger space of big arrays
+VIA_RULES = {
+    "Via1": (190, 290, 50), "Via2": (190, 290, 50), "Via3": (190, 290, 50), "Via4": (190, 290, 50),
+    "TopVia1": (420, 420, 420),
+}
+
+BUS = 1200
+SOURCE_BUS_TOP = -500
+TAP = (-1600, -600)
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def pcell(self, name, **params):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit's {name} PCell was not made for {params}")
+        return cell
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.index[layer]).insert(
+            pya.Box(int(min(x1, x2)), int(min(y1, y2)), int(max(x1, x2)), int(max(y1, y2))))
+
+    def place(self, parent, child, x, y, mirror=False):
+        parent.insert(pya.CellInstArray(child.cell_index(),
+                                        pya.Trans(pya.Trans.M0 if mirror else pya.Trans.R0, int(x), int(y))))
+
+    def boxes(self, cell, layer):
+        found = []
+        shapes = cell.begin_shapes_rec(self.index[layer])
+        while not shapes.at_end():
+            found.append(shapes.shape().bbox().transformed(shapes.trans()))
+            shapes.next()
+        return found
+
+    def via(self, cell, name, x1, y1, x2, y2):
+        size, space, enclosure = VIA_RULES[name]
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        if x2 - x1 < size + 2 * enclosure or y2 - y1 < size + 2 * enclosure:
+            raise ValueError(f"no {name} fits in {x2 - x1} x {y2 - y1} nm at ({x1}, {y1})")
+        columns = (x2 - x1 - 2 * enclosure + space) // (size + space)
+        rows = (y2 - y1 - 2 * enclosure + space) // (size + space)
+        x0 = (x1 + x2 - columns * size - (columns - 1) * space) // 2 // 5 * 5
+        y0 = (y1 + y2 - rows * size - (rows - 1) * space) // 2 // 5 * 5
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * (size + space), y0 + j * (size + space)
+                self.box(cell, name, x, y, x + size, y + size)
+
+    def stack(self, cell, bottom, top, x1, y1, x2, y2):
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in range(low, high + 1):
+            self.box(cell, METALS[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            self.via(cell, VIAS[level], x1, y1, x2, y2)
+
+    def label(self, cell, metal, name, x1, y1, x2, y2):
+        number = LAYERS[metal][0]
+        cell.shapes(self.layout.layer(number, 2)).insert(pya.Box(int(x1), int(y1), int(x2), int(y2)))
+        cell.shapes(self.layout.layer(number, 25)).insert(
+            pya.Text(name, pya.Trans(int((x1 + x2) // 2), int((y1 + y2) // 2))))
+
+
+class Block:
+    """A finger array: sources to a Metal2 bus below, drains to one above, gates strapped in Metal3 between."""
+
+    def __init__(self, drawing, parent, device, size, x, y, mirror=False, tap_to_source=True):
+        finger, length, fingers, _ = size
+        d = drawing
+        cell = d.layout.create_cell(f"{device}_{x}_{y}")
+        body = d.pcell(device, w=f"{finger * fingers:.4g}u", l=f"{length}u", ng=fingers)
+        d.place(cell, body, 0, 0)
+
+        strips = sorted({(b.left, b.right, b.bottom, b.top)
+                         for b in d.boxes(body, "Metal1") if b.height() > 2 * b.width()})
+        gates = sorted({(b.left, b.right) for b in d.boxes(body, "GatPoly")})
+        height = strips[0][3]
+        low = strips[0][0] - 25
+        high = strips[-1][1] + 25
+
+        # gate strap
+        d.box(cell, "GatPoly", low, height + 180, high, height + 540)
+        for left, right in gates:
+            middle = (left + right) // 2
+            d.box(cell, "Cont", middle - 80, height + 280, middle + 80, height + 440)
+        d.box(cell, "Metal1", low - 50, height + 230, high + 50, height + 490)
+
+        # source and drain strips
+        drain_bus = height + 1130
+        for k, (left, right, bottom, top) in enumerate(strips):
+            middle = (left + right) // 2
+            d.box(cell, "Metal1", middle - 105, bottom, middle + 105, top)
+            count = max(1, (top - bottom + 120) // 410)
+            start = (bottom + top - count * 190 - (count - 1) * 220) // 2 // 5 * 5
+            for j in range(count):
+                d.box(cell, "Via1", middle - 95, start + j * 410, middle + 95, start + j * 410 + 190)
+            if k % 2 == 0:
+                d.box(cell, "Metal2", middle - 105, SOURCE_BUS_TOP, middle + 105, top)
+                # gate tap over the source strip, clear of the drains on both sides
+                d.box(cell, "Via1", middle - 95, height + 265, middle + 95, height + 455)
+                d.box(cell, "Metal2", middle - 105, height + 215, middle + 105, height + 905)
+                d.box(cell, "Via2", middle - 95, height + 265, middle + 95, height + 455)
+            else:
+                d.box(cell, "Metal2", middle - 105, bottom, middle + 105, drain_bus)
+
+        self.local = {
+            "S": (low, SOURCE_BUS_TOP - BUS, high, SOURCE_BUS_TOP),
+            "D": (low, drain_bus, high, drain_bus + BUS),
+            "G": (low, height + 215, high, height + 505),
+        }
+        d.box(cell, "Metal2", *self.local["S"])
+        d.box(cell, "Metal2", *self.local["D"])
+        d.box(cell, "Metal3", *self.local["G"])
+
+        # body tap under the source bus
+        tap_width = (high - low) // 100 * 100
+        width = f"{tap_width / 1000:.1f}u"
+        if device.startswith("pmos"):
+            d.place(cell, d.pcell("ntap1", w=width, l="1u"), low, TAP[0])
+            d.box(cell, "NWell", low - 400, TAP[0] - 400, high + 400, height + 310)
+        else:
+            d.place(cell, d.pcell("ptap1", w=width, l="1u"), low, TAP[0])
+        self.local["B"] = (low + 80, TAP[0] + 80, low + tap_width - 80, TAP[1] - 80)
+        if tap_to_source:
+            d.via(cell, "Via1", *self.local["B"])
+        if device.endswith("HV"):
+            d.box(cell, "ThickGateOx", low - 600, TAP[0] - 400, high + 600, drain_bus + BUS + 600)
+
+        d.place(parent, cell, x, y, mirror)
+        self.x, self.y, self.mirror = x, y, mirror
+        self.height = height
+
+    def __getitem__(self, key):
+        x1, y1, x2, y2 = self.local[key]
+        if self.mirror:
+            y1, y2 = -y2, -y1
+        return (x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
+
+
+def row(drawing, parent, device, size, x, y, pitch=None, mirror=False, tap_to_source=True):
+    if pitch is None:
+        pitch = size[2] * (830 if device.endswith("HV") else 510) + 300 + 2000
+    return [Block(drawing, parent, device, size, x + k * pitch, y, mirror, tap_to_source) for k in range(size[3])]
+
+
+def span(blocks, key):
+    boxes = [block[key] for block in blocks]
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def caps(drawing, parent, size, x, y, gap=1200):
+    side, count = size
+    unit = drawing.pcell("cmim", w=f"{side}u", l=f"{side}u")
+    pitch = int(side * 1000) + gap
+    for k in range(count):
+        drawing.place(parent, unit, x + k * pitch, y)
+    top = (x + 165, y + 165, x + (count - 1) * pitch + int(side * 1000) - 165, y + int(side * 1000) - 165)
+    bottom = (x - 600, y - 600, x + (count - 1) * pitch + int(side * 1000) + 600, y + int(side * 1000) + 600)
+    drawing.box(parent, "TopMetal1", *top)
+    return top, bottom
+
+
+def draw():
+    d = Drawing()
+    top = d.layout.create_cell("tx_pa_core")
+    metal = lambda layer, rect: d.box(top, layer, *rect)
+    gap = 8000
+
+    # driver: stage 5 and inverter 6, nmos below, pmos mirrored above so the outputs share one bus
+    n5b = row(d, top, "nmos", N5B, 0, 0)
+    n5a = row(d, top, "nmos", N5A, span(n5b, "S")[2] + gap, 0, tap_to_source=False)
+    n6 = row(d, top, "nmos", N6, span(n5a, "S")[2] + gap, 0)
+    p_row = n6[0]["D"][1] + 2330 + int(P6[0] * 1000)
+    p5b = row(d, top, "pmos", P5, n5b[0]["S"][0], p_row, mirror=True)
+    p5a = row(d, top, "pmos", P5, n5a[0]["S"][0], p_row, mirror=True)
+    p6 = row(d, top, "pmos", P6, n6[0]["S"][0], p_row, mirror=True)
+    driver_end = max(span(n6, "S")[2], span(p6, "S")[2])
+
+    # switch stack: m1 below, m2 above sharing the middle node, sink at the end
+    stack_x = driver_end + 12000
+    m2_pitch = M2[2] * 830 + 300 + 1000
+    m1 = row(d, top, "nmos", M1, stack_x, 0, 2 * m2_pitch)
+    m2 = row(d, top, "nmosHV", M2, stack_x, m1[0]["D"][1] + 1700, m2_pitch, tap_to_source=False)
+    stack_end = max(span(m1, "S")[2], span(m2, "S")[2])
+    sink = row(d, top, "nmosHV", SINK, stack_end + 5000, 0)
+    end = span(sink, "S")[2]
+
+    # vss: source bars, tap bars and a strap on the left up to the capacitors
+    vss = (-8000, -1700, -5000, -500)
+    metal("Metal2", (vss[0], vss[1], n5b[0]["S"][0], vss[3]))
+    metal("Metal2", (n6[0]["S"][0], -1700, end, -500))
+    d.stack(top, "Metal2", "Metal4", stack_x, -1700, end, -500)
+    d.stack(top, "Metal2", "Metal5", *vss)
+    tap_bar = n5b[0]["B"]
+    metal("Metal1", (vss[0], tap_bar[1], end, tap_bar[3]))
+    d.via(top, "Via1", vss[0], tap_bar[1], vss[2], tap_bar[3])
+    hv_taps = span(m2, "B")
+    metal("Metal1", (stack_x, hv_taps[1], stack_end + 2500, hv_taps[3]))
+    metal("Metal1", (stack_end + 1000, tap_bar[1], stack_end + 2500, hv_taps[3]))
+
+    # middle node
+    middle = (stack_x, m2[0]["S"][1], end, m2[0]["S"][3])
+    d.stack(top, "Metal2", "Metal4", *middle)
+    metal("Metal2", (sink[0]["D"][0], sink[0]["D"][1], sink[0]["D"][2], middle[3]))
+
+    # drain, up to TopMetal1
+    drain = (stack_x, m2[0]["D"][1], stack_end, m2[0]["D"][3])
+    metal("Metal2", drain)
+    drain_top = (drain[0], drain[1], drain[2], drain[1] + 2000)
+    d.via(top, "Via2", *drain)
+    d.stack(top, "Metal3", "TopMetal1", *drain_top)
+
+    # supply of the driver, up to TopMetal1
+    supply = (p5b[0]["S"][0], p5b[0]["S"][1], driver_end, p5b[0]["S"][3])
+    metal("Metal2", supply)
+    supply_top = (supply[0], supply[1], supply[2], supply[1] + 2000)
+    d.via(top, "Via2", *supply)
+    d.stack(top, "Metal3", "TopMetal1", *supply_top)
+
+    # late and early gates
+    late = (-3200, n5b[0]["G"][1], -2000, p5b[0]["G"][3])
+    metal("Metal3", late)
+    metal("Metal3", (late[0], n5b[0]["G"][1], span(n5b, "G")[2], n5b[0]["G"][3]))
+    metal("Metal3", (late[0], p5b[0]["G"][1], p5b[0]["G"][2], p5b[0]["G"][3]))
+    x = n5a[0]["S"][0] - 3200
+    early = (x, n5a[0]["G"][1], x + 1200, p5a[0]["G"][3])
+    metal("Metal3", early)
+    metal("Metal3", (x, n5a[0]["G"][1], span(n5a, "G")[2], n5a[0]["G"][3]))
+    metal("Metal3", (x, p5a[0]["G"][1], p5a[0]["G"][2], p5a[0]["G"][3]))
+
+    # stage 5 series node
+    x = span(n5b, "D")[2] + 2000
+    metal("Metal2", (n5b[0]["D"][0], n5b[0]["D"][1], x + 1200, n5b[0]["D"][3]))
+    metal("Metal2", (x, n5a[0]["S"][1], n5a[-1]["S"][2], n5a[0]["S"][3]))
+    metal("Metal2", (x, n5a[0]["S"][1], x + 1200, n5b[0]["D"][3]))
+
+    # stage 5 output to inverter 6
+    x = span(n5a, "S")[2] + 2000
+    metal("Metal2", (p5b[0]["D"][0], p5a[0]["D"][1], x + 1200, p5a[0]["D"][3]))
+    metal("Metal3", (x, n6[0]["G"][1], x + 1200, p6[0]["G"][3]))
+    d.via(top, "Via2", x, p5a[0]["D"][1], x + 1200, p5a[0]["D"][3])
+    metal("Metal3", (x, n6[0]["G"][1], span(n6, "G")[2], n6[0]["G"][3]))
+    metal("Metal3", (x, p6[0]["G"][1], p6[0]["G"][2], p6[0]["G"][3]))
+
+    # switch gate
+    x = driver_end + 3000
+    metal("Metal2", (n6[0]["D"][0], n6[0]["D"][1], x + 1200, n6[0]["D"][3]))
+    metal("Metal2", (x, m1[0]["G"][1], x + 1200, n6[0]["D"][3]))
+    d.via(top, "Via2", x, m1[0]["G"][1], x + 1200, m1[0]["G"][3])
+    gate = (x, m1[0]["G"][1], span(m1, "G")[2], m1[0]["G"][3])
+    metal("Metal3", gate)
+
+    # cascode gate and sink bias
+    cascode = (stack_x, m2[0]["G"][1], end, m2[0]["G"][3])
+    metal("Metal3", cascode)
+    sink_bias = (sink[0]["G"][0], sink[0]["G"][1], end + 3000, sink[0]["G"][3])
+    metal("Metal3", sink_bias)
+
+    # capacitors above, bottom plates on one metal5 plate at vss except c3's
+    y = drain_top[3] + 3000
+    decap_top, decap_bottom = caps(d, top, DECAP, 0, y)
+    x = decap_bottom[2] + 4000
+    c1_top, c1_bottom = caps(d, top, C1, max(x, stack_x + 600), y)
+    c2_top, c2_bottom = caps(d, top, C2, c1_bottom[2] + 4000, y)
+    c3_top, c3_bottom = caps(d, top, C3, c2_bottom[2] + 800 + 600, y)
+    metal("Metal5", (vss[0], decap_bottom[1], c2_bottom[2], decap_bottom[3]))
+    metal("Metal5", (vss[0], vss[1], vss[2], decap_bottom[3]))
+    metal("TopMetal1", (supply_top[0], supply_top[1], supply_top[2], decap_top[1] + 2000))
+    metal("TopMetal1", (c1_top[0], drain_top[1], c1_top[2], c1_top[1] + 2000))
+    metal("TopMetal1", (c2_top[0], c2_top[1], c3_top[2], c3_top[3]))
+
+    # ports
+    d.label(top, "Metal2", "VSS", *vss)
+    d.label(top, "TopMetal1", "VDD", *supply_top)
+    d.label(top, "Metal3", "LATE", *late)
+    d.label(top, "Metal3", "EARLY", *early)
+    d.label(top, "Metal3", "VGC", *cascode)
+    d.label(top, "Metal3", "VSN", *sink_bias)
+    d.label(top, "TopMetal1", "D", *drain_top)
+    d.label(top, "TopMetal1", "X", *c3_top)
+    d.label(top, "Metal5", "OUT", c3_bottom[0], c3_bottom[1], c3_bottom[2], c3_bottom[1] + 600)
+    return d, top
+
+
+if __name__ == "__main__":
+    drawing, cell = draw()
+    cell.flatten(-1, True)
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    drawing.layout.write(sys.argv[1])
