@@ -16,7 +16,7 @@ M1 = (2.5, 0.13, 40, 8)
 M2 = (5.0, 0.45, 30, 16)
 SINK = (1.0, 2.0, 1, 1)
 N5A = (2.5, 0.13, 16, 2)
-N5B = (1.0, 0.13, 40, 2)
+N5B = (0.8, 0.13, 50, 2)
 P5 = (5.0, 0.13, 20, 1)
 N6 = (2.5, 0.13, 26, 2)
 P6 = (5.0, 0.13, 56, 1)
@@ -42,7 +42,7 @@ VIA_RULES = {
     "TopVia1": (420, 420, 420),
 }
 
-BUS = 1200
+BUS = 1400
 SOURCE_BUS_TOP = -500
 TAP = (-1600, -600)
 
@@ -213,52 +213,68 @@ def draw():
     n5b = row(d, top, "nmos", N5B, 0, 0)
     n5a = row(d, top, "nmos", N5A, span(n5b, "S")[2] + gap, 0, tap_to_source=False)
     n6 = row(d, top, "nmos", N6, span(n5a, "S")[2] + gap, 0)
-    p_row = n6[0]["D"][1] + 2330 + int(P6[0] * 1000)
+    p_row = n6[0]["D"][1] + 1130 + BUS + int(P6[0] * 1000)
     p5b = row(d, top, "pmos", P5, n5b[0]["S"][0], p_row, mirror=True)
     p5a = row(d, top, "pmos", P5, n5a[0]["S"][0], p_row, mirror=True)
     p6 = row(d, top, "pmos", P6, n6[0]["S"][0], p_row, mirror=True)
     driver_end = max(span(n6, "S")[2], span(p6, "S")[2])
 
-    # switch stack: m1 below, m2 above sharing the middle node, sink at the end
+    # switch stack in two halves mirrored about the drain bus, m1 outside, m2 inside
     stack_x = driver_end + 12000
     m2_pitch = M2[2] * 830 + 300 + 1000
-    m1 = row(d, top, "nmos", M1, stack_x, 0, 2 * m2_pitch)
-    m2 = row(d, top, "nmosHV", M2, stack_x, m1[0]["D"][1] + 1700, m2_pitch, tap_to_source=False)
-    stack_end = max(span(m1, "S")[2], span(m2, "S")[2])
-    sink = row(d, top, "nmosHV", SINK, stack_end + 5000, 0)
-    end = span(sink, "S")[2]
+    half = M1[3] // 2, M2[3] // 2
+    m1_low = row(d, top, "nmos", (*M1[:3], half[0]), stack_x, 0, 2 * m2_pitch)
+    m2_y = m1_low[0]["D"][1] + 500 + BUS
+    m2_low = row(d, top, "nmosHV", (*M2[:3], half[1]), stack_x, m2_y, m2_pitch, tap_to_source=False)
+    drain = m2_low[0]["D"]
+    m2_up_y = drain[1] + drain[3] - m2_y
+    m2_up = row(d, top, "nmosHV", (*M2[:3], M2[3] - half[1]), stack_x, m2_up_y, m2_pitch, mirror=True,
+                tap_to_source=False)
+    m1_up_y = m2_up[0]["S"][1] + m1_low[0]["D"][3]
+    m1_up = row(d, top, "nmos", (*M1[:3], M1[3] - half[0]), stack_x, m1_up_y, 2 * m2_pitch, mirror=True)
+    stack_end = max(span(m1_low, "S")[2], span(m2_low, "S")[2])
+    sink = row(d, top, "nmosHV", SINK, stack_end + 6000, 0)
+    end = span(sink, "S")[2] + 1500
 
-    # vss: source bars, tap bars and a strap on the left up to the capacitors
-    vss = (-8000, -1700, -5000, -500)
+    # vss: source bars, tap bars, a strap at each side up to the capacitors' bottom plates
+    low_bus = m1_low[0]["S"]
+    high_bus = m1_up[0]["S"]
+    vss = (-8000, low_bus[1], -5000, low_bus[3])
     metal("Metal2", (vss[0], vss[1], n5b[0]["S"][0], vss[3]))
-    metal("Metal2", (n6[0]["S"][0], -1700, end, -500))
-    d.stack(top, "Metal2", "Metal4", stack_x, -1700, end, -500)
+    metal("Metal2", (n6[0]["S"][0], low_bus[1], stack_x, low_bus[3]))
+    d.stack(top, "Metal2", "Metal4", stack_x, low_bus[1], end, low_bus[3])
+    d.stack(top, "Metal2", "Metal4", stack_x, high_bus[1], end, high_bus[3])
     d.stack(top, "Metal2", "Metal5", *vss)
+    d.stack(top, "Metal4", "Metal5", end - 3000, low_bus[1], end, low_bus[3])
+    d.stack(top, "Metal4", "Metal5", end - 3000, high_bus[1], end, high_bus[3])
     tap_bar = n5b[0]["B"]
     metal("Metal1", (vss[0], tap_bar[1], end, tap_bar[3]))
     d.via(top, "Via1", vss[0], tap_bar[1], vss[2], tap_bar[3])
-    hv_taps = span(m2, "B")
-    metal("Metal1", (stack_x, hv_taps[1], stack_end + 2500, hv_taps[3]))
-    metal("Metal1", (stack_end + 1000, tap_bar[1], stack_end + 2500, hv_taps[3]))
+    for lv, hv in ((m1_low, m2_low), (m1_up, m2_up)):
+        lv_taps, hv_taps = span(lv, "B"), span(hv, "B")
+        metal("Metal1", (stack_x, hv_taps[1], stack_end + 2500, hv_taps[3]))
+        metal("Metal1", (stack_x, lv_taps[1], stack_end + 2500, lv_taps[3]))
+        metal("Metal1", (stack_end + 1000, min(lv_taps[1], hv_taps[1]), stack_end + 2500,
+                         max(lv_taps[3], hv_taps[3])))
 
-    # middle node
-    middle = (stack_x, m2[0]["S"][1], end, m2[0]["S"][3])
-    d.stack(top, "Metal2", "Metal4", *middle)
-    metal("Metal2", (sink[0]["D"][0], sink[0]["D"][1], sink[0]["D"][2], middle[3]))
+    # middle node, both halves joined at the end
+    middle_low = (stack_x, m2_low[0]["S"][1], end - 4000, m2_low[0]["S"][3])
+    middle_up = (stack_x, m2_up[0]["S"][1], end - 4000, m2_up[0]["S"][3])
+    d.stack(top, "Metal2", "Metal4", *middle_low)
+    d.stack(top, "Metal2", "Metal4", *middle_up)
+    metal("Metal4", (end - 5200, middle_low[1], end - 4000, middle_up[3]))
+    metal("Metal2", (sink[0]["D"][0], sink[0]["D"][1], sink[0]["D"][2], middle_low[3]))
 
     # drain, up to TopMetal1
-    drain = (stack_x, m2[0]["D"][1], stack_end, m2[0]["D"][3])
-    metal("Metal2", drain)
-    drain_top = (drain[0], drain[1], drain[2], drain[1] + 2000)
-    d.via(top, "Via2", *drain)
-    d.stack(top, "Metal3", "TopMetal1", *drain_top)
+    d.stack(top, "Metal2", "TopMetal1", stack_x, drain[1], stack_end, drain[3])
+    drain_top = (stack_x, drain[1] - 300, stack_end, drain[3] + 300)
+    metal("TopMetal1", drain_top)
 
     # supply of the driver, up to TopMetal1
     supply = (p5b[0]["S"][0], p5b[0]["S"][1], driver_end, p5b[0]["S"][3])
-    metal("Metal2", supply)
-    supply_top = (supply[0], supply[1], supply[2], supply[1] + 2000)
-    d.via(top, "Via2", *supply)
-    d.stack(top, "Metal3", "TopMetal1", *supply_top)
+    d.stack(top, "Metal2", "TopMetal1", *supply)
+    supply = (supply[0], supply[1], supply[2], supply[3] + 600)
+    metal("TopMetal1", supply)
 
     # late and early gates
     late = (-3200, n5b[0]["G"][1], -2000, p5b[0]["G"][3])
@@ -285,39 +301,49 @@ def draw():
     metal("Metal3", (x, n6[0]["G"][1], span(n6, "G")[2], n6[0]["G"][3]))
     metal("Metal3", (x, p6[0]["G"][1], p6[0]["G"][2], p6[0]["G"][3]))
 
-    # switch gate
+    # switch gate, to both halves
     x = driver_end + 3000
     metal("Metal2", (n6[0]["D"][0], n6[0]["D"][1], x + 1200, n6[0]["D"][3]))
-    metal("Metal2", (x, m1[0]["G"][1], x + 1200, n6[0]["D"][3]))
-    d.via(top, "Via2", x, m1[0]["G"][1], x + 1200, m1[0]["G"][3])
-    gate = (x, m1[0]["G"][1], span(m1, "G")[2], m1[0]["G"][3])
-    metal("Metal3", gate)
+    metal("Metal2", (x, m1_low[0]["G"][1], x + 1200, n6[0]["D"][3]))
+    d.via(top, "Via2", x, m1_low[0]["G"][1], x + 1200, m1_low[0]["G"][3])
+    metal("Metal3", (x, m1_low[0]["G"][1], span(m1_low, "G")[2], m1_low[0]["G"][3]))
+    metal("Metal3", (x, m1_up[0]["G"][1], span(m1_up, "G")[2], m1_up[0]["G"][3]))
+    metal("Metal4", (x, m1_low[0]["G"][1], x + 1200, m1_up[0]["G"][3]))
+    d.via(top, "Via3", x, m1_low[0]["G"][1], x + 1200, m1_low[0]["G"][3])
+    d.via(top, "Via3", x, m1_up[0]["G"][1], x + 1200, m1_up[0]["G"][3])
 
-    # cascode gate and sink bias
-    cascode = (stack_x, m2[0]["G"][1], end, m2[0]["G"][3])
-    metal("Metal3", cascode)
-    sink_bias = (sink[0]["G"][0], sink[0]["G"][1], end + 3000, sink[0]["G"][3])
+    # cascode gate, both halves joined, and the sink bias
+    cascode_low = (stack_x, m2_low[0]["G"][1], stack_end + 4000, m2_low[0]["G"][3])
+    cascode_up = (stack_x, m2_up[0]["G"][1], stack_end + 4000, m2_up[0]["G"][3])
+    metal("Metal3", cascode_low)
+    metal("Metal3", cascode_up)
+    metal("Metal4", (stack_end + 2800, cascode_low[1], stack_end + 4000, cascode_up[3]))
+    d.via(top, "Via3", stack_end + 2800, cascode_low[1], stack_end + 4000, cascode_low[3])
+    d.via(top, "Via3", stack_end + 2800, cascode_up[1], stack_end + 4000, cascode_up[3])
+    sink_bias = (sink[0]["G"][0], sink[0]["G"][1], end, sink[0]["G"][3])
     metal("Metal3", sink_bias)
 
     # capacitors above, bottom plates on one metal5 plate at vss except c3's
-    y = drain_top[3] + 3000
+    y = high_bus[3] + 3000
     decap_top, decap_bottom = caps(d, top, DECAP, 0, y)
-    x = decap_bottom[2] + 4000
-    c1_top, c1_bottom = caps(d, top, C1, max(x, stack_x + 600), y)
+    c1_top, c1_bottom = caps(d, top, C1, max(decap_bottom[2] + 4000, stack_x + 600), y)
     c2_top, c2_bottom = caps(d, top, C2, c1_bottom[2] + 4000, y)
     c3_top, c3_bottom = caps(d, top, C3, c2_bottom[2] + 800 + 600, y)
     metal("Metal5", (vss[0], decap_bottom[1], c2_bottom[2], decap_bottom[3]))
     metal("Metal5", (vss[0], vss[1], vss[2], decap_bottom[3]))
-    metal("TopMetal1", (supply_top[0], supply_top[1], supply_top[2], decap_top[1] + 2000))
+    metal("Metal5", (end - 3000, low_bus[1], end, high_bus[3] + 1500))
+    metal("Metal5", (c1_bottom[0], high_bus[3] + 300, end, high_bus[3] + 1500))
+    metal("Metal5", (c1_bottom[0], high_bus[3] + 300, c2_bottom[2], decap_bottom[1]))
+    metal("TopMetal1", (supply[0], supply[1], supply[2], decap_top[1] + 2000))
     metal("TopMetal1", (c1_top[0], drain_top[1], c1_top[2], c1_top[1] + 2000))
     metal("TopMetal1", (c2_top[0], c2_top[1], c3_top[2], c3_top[3]))
 
     # ports
     d.label(top, "Metal2", "VSS", *vss)
-    d.label(top, "TopMetal1", "VDD", *supply_top)
+    d.label(top, "TopMetal1", "VDD", *supply)
     d.label(top, "Metal3", "LATE", *late)
     d.label(top, "Metal3", "EARLY", *early)
-    d.label(top, "Metal3", "VGC", *cascode)
+    d.label(top, "Metal3", "VGC", *cascode_low)
     d.label(top, "Metal3", "VSN", *sink_bias)
     d.label(top, "TopMetal1", "D", *drain_top)
     d.label(top, "TopMetal1", "X", *c3_top)
