@@ -17,7 +17,7 @@ xbuf_trig trig_pin trig_in logic_src 0 sg13g2_buf_4
 
 * reference mirror on a supply of its own, so a cut path lets the pin rise no higher than vdd
 vvref vref_src 0 {vdd}
-iref_leg ref_diode 0 10u
+iref_leg ref_diode 0 {iref}
 xmref_diode ref_diode ref_diode vref_src vref_src sg13_lv_pmos w=8u l=2u
 xmref_out ref_out ref_diode vref_src vref_src sg13_lv_pmos w=8u l=2u
 viref ref_out iref_pin 0

@@ -1,5 +1,5 @@
 rieta pulse: one trigger after wake-up, 50 ohm load
-.param vdd=1.2 vcas=1.8
+.param vdd=1.2 vcas=1.8 iref=10u
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
@@ -8,11 +8,11 @@ vrst rst_in 0 {vdd}
 ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
 vtrig trig_in 0 pwl(0 0 170n 0 170.05n {vdd})
 
-.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin)
+.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc)
 .tran 20p 173n
 .control
 set num_threads=1
 run
-wrdata pulse.dat v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin)
+wrdata pulse.dat v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc)
 .endc
 .end

@@ -8,8 +8,14 @@ LEAD = 0.2e-9
 REST = 0.5e-9
 
 
+def vgc_dip(t, cascode, edge):
+    """Fall of the cascode gate below its level at the trigger edge, after the edge."""
+    _, after = window(t, cascode, edge, t[-1])
+    return float(after[0] - after.min())
+
+
 def measure():
-    t, (trig, out, drain, middle, ground) = read("pulse.dat", 5)
+    t, (trig, out, drain, middle, ground, cascode) = read("pulse.dat", 6)
     vdd = setting("VDD")
 
     edge = rising_edges(t, trig)[-1]
@@ -25,6 +31,7 @@ def measure():
         "vds_lv_max_v": float((middle - ground).max()),
         "vds_hv_max_v": float((drain - middle).max()),
         "mid_rest_v": mean(t, middle - ground, edge - REST, edge),
+        "vgc_dip_v": vgc_dip(t, cascode - ground, edge),
     }
 
 

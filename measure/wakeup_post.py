@@ -9,7 +9,8 @@ SETTLED = 0.1
 
 def measure():
     t, (enable, out) = read("wakeup.dat", 2)
-    edge = rising_edges(t, enable)[0]
+    # a short low pulse on EN restarts the count, so the wake-up runs from the last rise
+    edge = rising_edges(t, enable)[-1]
 
     spans = bursts(t, out)
     if len(spans) < 2:

@@ -62,7 +62,8 @@ def pulse_record(first_amplitude, last_amplitude, early_bumps, late_bumps):
     rest = np.interp(t, [3.5e-9, 4e-9], [0.7, 0.9])
     middle = ground + rest + early_bumps[0] * bump(t, 1.9e-9, 50e-12) + late_bumps[0] * bump(t, 5.2e-9, 50e-12)
     drain = middle + 1.2 + early_bumps[1] * bump(t, 1.9e-9, 50e-12) + late_bumps[1] * bump(t, 5.2e-9, 50e-12)
-    return t, trig, out, drain, middle, ground
+    cascode = ground + 1.6 - 0.09 * bump(t, 1.9e-9, 50e-12) - 0.07 * bump(t, 5.05e-9, 50e-12)
+    return t, trig, out, drain, middle, ground, cascode
 
 
 @pytest.mark.parametrize("first, last, early, late, lv_max, hv_max", [
@@ -90,16 +91,17 @@ def test_pulse_post_measures_the_last_pulse(tmp_path, first, last, early, late, 
     assert figures["vds_lv_max_v"] == pytest.approx(lv_max, abs=2e-3)
     assert figures["vds_hv_max_v"] == pytest.approx(hv_max, abs=2e-3)
     assert figures["mid_rest_v"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["vgc_dip_v"] == pytest.approx(0.07, abs=2e-3)
 
 
-@pytest.mark.parametrize("case", ["no file", "no vdd", "four columns", "nan", "no trigger", "short lead"])
+@pytest.mark.parametrize("case", ["no file", "no vdd", "five columns", "nan", "no trigger", "short lead"])
 def test_pulse_post_fails_on_bad_input(tmp_path, case):
     t, *columns = pulse_record(1.0, 1.0, (0.1, 0.1), (0.1, 0.1))
     vdd = "1.2"
     if case == "no vdd":
         vdd = None
-    elif case == "four columns":
-        columns = columns[:4]
+    elif case == "five columns":
+        columns = columns[:5]
     elif case == "nan":
         columns[1][4000] = np.nan
     elif case == "no trigger":
@@ -235,6 +237,18 @@ def test_wakeup_post_finds_the_first_settled_burst(tmp_path, amplitudes, settled
     start = BURSTS[settled_burst] + math.asin(level) / (2 * math.pi * CARRIER)
     assert status == 0
     assert figures["t_wake_ns"] == pytest.approx(1e9 * (start - 10.5e-9), abs=1e-3)
+
+
+def test_wakeup_post_counts_from_the_last_rise_of_en(tmp_path):
+    t, enable, out = wakeup_record((1.0, 1.0, 1.0))
+    enable = enable - np.interp(t, [60e-9, 61e-9, 75e-9, 76e-9], [0, 1.2, 1.2, 0])
+    write_wrdata(tmp_path / "wakeup.dat", t, enable, out)
+
+    status, figures = run_post("wakeup_post", tmp_path)
+
+    start = BURSTS[0] + math.asin(0.2) / (2 * math.pi * CARRIER)
+    assert status == 0
+    assert figures["t_wake_ns"] == pytest.approx(1e9 * (start - 75.5e-9), abs=1e-3)
 
 
 @pytest.mark.parametrize("case", ["one burst", "burst before en", "no file", "nan"])
