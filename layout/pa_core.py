@@ -44,7 +44,7 @@ VIA_RULES = {
 
 BUS = 1400
 SOURCE_BUS_TOP = -500
-TAP = (-1600, -600)
+TAP = (-3200, -2200)
 
 
 class Drawing:
@@ -107,7 +107,7 @@ class Drawing:
 class Block:
     """A finger array: sources to a Metal2 bus below, drains to one above, gates strapped in Metal3 between."""
 
-    def __init__(self, drawing, parent, device, size, x, y, mirror=False, tap_to_source=True):
+    def __init__(self, drawing, parent, device, size, x, y, mirror=False, tap=True, tap_to_source=True):
         finger, length, fingers, _ = size
         d = drawing
         cell = d.layout.create_cell(f"{device}_{x}_{y}")
@@ -128,46 +128,49 @@ class Block:
             d.box(cell, "Cont", middle - 80, height + 280, middle + 80, height + 440)
         d.box(cell, "Metal1", low - 50, height + 230, high + 50, height + 490)
 
-        # source and drain strips
+        # sources down in metal1 to a bus below, drains up in metal2 to a bus above, so no metal2 source
+        # strip runs beside a drain strip
         drain_bus = height + 1130
         for k, (left, right, bottom, top) in enumerate(strips):
             middle = (left + right) // 2
+            if k % 2 == 0:
+                d.box(cell, "Metal1", middle - 105, SOURCE_BUS_TOP, middle + 105, top)
+                # gate tap over the source strip, clear of the drains on both sides
+                d.box(cell, "Via1", middle - 95, height + 265, middle + 95, height + 455)
+                d.box(cell, "Metal2", middle - 105, height + 215, middle + 105, height + 905)
+                d.box(cell, "Via2", middle - 95, height + 265, middle + 95, height + 455)
+                continue
             d.box(cell, "Metal1", middle - 105, bottom, middle + 105, top)
             count = max(1, (top - bottom + 120) // 410)
             start = (bottom + top - count * 190 - (count - 1) * 220) // 2 // 5 * 5
             for j in range(count):
                 d.box(cell, "Via1", middle - 95, start + j * 410, middle + 95, start + j * 410 + 190)
-            if k % 2 == 0:
-                d.box(cell, "Metal2", middle - 105, SOURCE_BUS_TOP, middle + 105, top)
-                # gate tap over the source strip, clear of the drains on both sides
-                d.box(cell, "Via1", middle - 95, height + 265, middle + 95, height + 455)
-                d.box(cell, "Metal2", middle - 105, height + 215, middle + 105, height + 905)
-                d.box(cell, "Via2", middle - 95, height + 265, middle + 95, height + 455)
-            else:
-                d.box(cell, "Metal2", middle - 105, bottom, middle + 105, drain_bus)
+            d.box(cell, "Metal2", middle - 105, bottom, middle + 105, drain_bus)
 
         self.local = {
             "S": (low, SOURCE_BUS_TOP - BUS, high, SOURCE_BUS_TOP),
             "D": (low, drain_bus, high, drain_bus + BUS),
             "G": (low, height + 215, high, height + 505),
         }
-        d.box(cell, "Metal2", *self.local["S"])
+        d.box(cell, "Metal1", *self.local["S"])
+        d.stack(cell, "Metal1", "Metal2", *self.local["S"])
         d.box(cell, "Metal2", *self.local["D"])
         d.box(cell, "Metal3", *self.local["G"])
 
-        # body tap under the source bus
-        tap_width = (high - low) // 100 * 100
-        width = f"{tap_width / 1000:.1f}u"
-        if device.startswith("pmos"):
-            d.place(cell, d.pcell("ntap1", w=width, l="1u"), low, TAP[0])
-            d.box(cell, "NWell", low - 400, TAP[0] - 400, high + 400, height + 310)
-        else:
-            d.place(cell, d.pcell("ptap1", w=width, l="1u"), low, TAP[0])
-        self.local["B"] = (low + 80, TAP[0] + 80, low + tap_width - 80, TAP[1] - 80)
-        if tap_to_source:
-            d.via(cell, "Via1", *self.local["B"])
+        # body tap below the source bus; the cascode rows lie within the latch-up distance of the switch's taps
+        if tap:
+            tap_width = (high - low) // 100 * 100
+            width = f"{tap_width / 1000:.1f}u"
+            if device.startswith("pmos"):
+                d.place(cell, d.pcell("ntap1", w=width, l="1u"), low, TAP[0])
+                d.box(cell, "NWell", low - 400, TAP[0] - 400, high + 400, height + 310)
+            else:
+                d.place(cell, d.pcell("ptap1", w=width, l="1u"), low, TAP[0])
+            self.local["B"] = (low + 80, TAP[0] + 80, low + tap_width - 80, TAP[1] - 80)
+            if tap_to_source:
+                d.box(cell, "Metal1", low + 80, TAP[1] - 100, low + tap_width - 80, SOURCE_BUS_TOP - BUS)
         if device.endswith("HV"):
-            d.box(cell, "ThickGateOx", low - 600, TAP[0] - 400, high + 600, drain_bus + BUS + 600)
+            d.box(cell, "ThickGateOx", low - 600, SOURCE_BUS_TOP - BUS - 400, high + 600, drain_bus + BUS + 600)
 
         d.place(parent, cell, x, y, mirror)
         self.x, self.y, self.mirror = x, y, mirror
@@ -180,10 +183,10 @@ class Block:
         return (x1 + self.x, y1 + self.y, x2 + self.x, y2 + self.y)
 
 
-def row(drawing, parent, device, size, x, y, pitch=None, mirror=False, tap_to_source=True):
+def row(drawing, parent, device, size, x, y, pitch=None, mirror=False, tap=True, tap_to_source=True):
     if pitch is None:
         pitch = size[2] * (830 if device.endswith("HV") else 510) + 300 + 2000
-    return [Block(drawing, parent, device, size, x + k * pitch, y, mirror, tap_to_source) for k in range(size[3])]
+    return [Block(drawing, parent, device, size, x + k * pitch, y, mirror, tap, tap_to_source) for k in range(size[3])]
 
 
 def span(blocks, key):
@@ -225,11 +228,11 @@ def draw():
     half = M1[3] // 2, M2[3] // 2
     m1_low = row(d, top, "nmos", (*M1[:3], half[0]), stack_x, 0, 2 * m2_pitch)
     m2_y = m1_low[0]["D"][1] + 500 + BUS
-    m2_low = row(d, top, "nmosHV", (*M2[:3], half[1]), stack_x, m2_y, m2_pitch, tap_to_source=False)
+    m2_low = row(d, top, "nmosHV", (*M2[:3], half[1]), stack_x, m2_y, m2_pitch, tap=False)
     drain = m2_low[0]["D"]
     m2_up_y = drain[1] + drain[3] - m2_y
     m2_up = row(d, top, "nmosHV", (*M2[:3], M2[3] - half[1]), stack_x, m2_up_y, m2_pitch, mirror=True,
-                tap_to_source=False)
+                tap=False)
     m1_up_y = m2_up[0]["S"][1] + m1_low[0]["D"][3]
     m1_up = row(d, top, "nmos", (*M1[:3], M1[3] - half[0]), stack_x, m1_up_y, 2 * m2_pitch, mirror=True)
     stack_end = max(span(m1_low, "S")[2], span(m2_low, "S")[2])
@@ -239,7 +242,7 @@ def draw():
     # vss: source bars, tap bars, a strap at each side up to the capacitors' bottom plates
     low_bus = m1_low[0]["S"]
     high_bus = m1_up[0]["S"]
-    vss = (-8000, low_bus[1], -5000, low_bus[3])
+    vss = (-8000, TAP[0], -5000, low_bus[3])
     metal("Metal2", (vss[0], vss[1], n5b[0]["S"][0], vss[3]))
     metal("Metal2", (n6[0]["S"][0], low_bus[1], stack_x, low_bus[3]))
     d.stack(top, "Metal2", "Metal4", stack_x, low_bus[1], end, low_bus[3])
@@ -250,12 +253,8 @@ def draw():
     tap_bar = n5b[0]["B"]
     metal("Metal1", (vss[0], tap_bar[1], end, tap_bar[3]))
     d.via(top, "Via1", vss[0], tap_bar[1], vss[2], tap_bar[3])
-    for lv, hv in ((m1_low, m2_low), (m1_up, m2_up)):
-        lv_taps, hv_taps = span(lv, "B"), span(hv, "B")
-        metal("Metal1", (stack_x, hv_taps[1], stack_end + 2500, hv_taps[3]))
-        metal("Metal1", (stack_x, lv_taps[1], stack_end + 2500, lv_taps[3]))
-        metal("Metal1", (stack_end + 1000, min(lv_taps[1], hv_taps[1]), stack_end + 2500,
-                         max(lv_taps[3], hv_taps[3])))
+    up_taps = span(m1_up, "B")
+    metal("Metal1", (stack_x, up_taps[1], end, up_taps[3]))
 
     # middle node, both halves joined at the end
     middle_low = (stack_x, m2_low[0]["S"][1], end - 4000, m2_low[0]["S"][3])
