@@ -1,13 +1,14 @@
 .subckt tx_bias VDD VCAS VSS IREF BIAS_EN VCN VCP VGC VSN
 * enable, fast rise, lagging fall
-xn_lag lag BIAS_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
-xp_lag lagp BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* gates here and in the boost window stay on in sleep, so they are thick oxide to keep leakage to picoamperes
+xn_lag lag BIAS_EN VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_lag lagp BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.45u
 xr_lag lagp lag VSS rppd w=0.5u l=50u b=0
 xc_lag lag VSS cap_cmim w=6u l=6u
-xn_en en lag VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_en en lag VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_enb enb en VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_enb enb en VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_en en lag VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_en en lag VDD VDD sg13_hv_pmos w=4u l=0.45u
+xn_enb enb en VSS VSS sg13_hv_nmos w=1u l=0.45u
+xp_enb enb en VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 * reference cut and vdd-scaled component
 xn_cut IREF en VCN VSS sg13_lv_nmos w=2u l=0.13u
@@ -33,13 +34,57 @@ xp_lb lb la VCAS VCAS sg13_hv_pmos w=0.5u l=1u
 xn_lc lc lb VSS VSS sg13_hv_nmos w=4u l=0.45u
 xp_lc lc lb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
-* cascode gate switch
-xp_g1 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
-xp_g2 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
-xp_g3 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
-xp_g4 VGC lc VCAS VCAS sg13_hv_pmos w=15u l=0.45u
+* wake-up boost window
+* dly rises through the resistor and is cleared at once in sleep, so a short sleep still gives a whole window.
+xr_dly en dly VSS rhigh w=0.5u l=75u b=0
+xc_dly dly VSS cap_cmim w=14u l=14u
+xn_dclr dly enb VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn_dlyb dlyb dly VSS VSS sg13_hv_nmos w=1u l=0.45u
+xp_dlyb dlyb dly VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_wa boostb en wn VSS sg13_hv_nmos w=2u l=0.45u
+xn_wb wn dlyb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_wa boostb en VDD VDD sg13_hv_pmos w=2u l=0.45u
+xp_wb boostb dlyb VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_boost boost boostb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_boost boost boostb VDD VDD sg13_hv_pmos w=4u l=0.45u
+
+* boost level shifter and buffer
+xn_sa sa boost VSS VSS sg13_hv_nmos w=4u l=0.45u
+xn_sb sb boostb VSS VSS sg13_hv_nmos w=4u l=0.45u
+xp_sa sa sb VCAS VCAS sg13_hv_pmos w=0.5u l=1u
+xp_sb sb sa VCAS VCAS sg13_hv_pmos w=0.5u l=1u
+xn_pu pug sb VSS VSS sg13_hv_nmos w=4u l=0.45u
+xp_pu pug sb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
+
+* vcas reference current
+xn_pb pbm VCN VSS VSS sg13_lv_nmos w=0.3u l=6u
+xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; thick-oxide cascode keeps vcas off the thin-oxide mirror and cuts the leg in sleep
+xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
+xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+
+* replica of m2 at the sink's current density, with the follower's level shift in its drain
+xp_r rep pb VCAS VCAS sg13_hv_pmos w=1u l=2u
+xp_vp rep vp vp VCAS sg13_hv_pmos w=10u l=0.45u ng=2
+xn_r vp rep rmid VSS sg13_hv_nmos w=120u l=0.45u ng=24  ; 5 um fingers as in m2, 0.5 uA against 10 uA in 2400 um
+xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=0.5u l=1u
+xn_rm2 rm2 rm2 rm3 VSS sg13_lv_nmos w=0.5u l=2u
+xn_rm3 rm3 en VSS VSS sg13_hv_nmos w=1u l=0.45u
+xp_rs rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+
+* push-pull follower onto vgc
+xp_q VGC pb VCAS VCAS sg13_hv_pmos w=5u l=2u
+xp_f VSS vp VGC VCAS sg13_hv_pmos w=60u l=0.45u ng=12
+xp_up1 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up2 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up3 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up4 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+
+* cascode gate held at vss in sleep
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
 
-* sink bias, off for now
-xn_vsn VSN VDD VSS VSS sg13_lv_nmos w=1u l=0.13u
+* sink bias
+xp_sn snp VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xp_snc VSN enb snp VDD sg13_hv_pmos w=1u l=0.45u
+xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u
+xn_snc VSN enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends tx_bias

@@ -30,14 +30,21 @@ xmv13 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 xmv14 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 xmv15 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 
-* rf part on the cascode gate strap, 4 mim units
+* cascode gate
+* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, 69 pF here), so it grows with m2's width.
+
+* rf part on the cascode gate strap, 6 mim units
 xcg0 VGC VSS cap_cmim w=50u l=50u
 xcg1 VGC VSS cap_cmim w=50u l=50u
 xcg2 VGC VSS cap_cmim w=50u l=50u
 xcg3 VGC VSS cap_cmim w=50u l=50u
+xcg4 VGC VSS cap_cmim w=50u l=50u
+xcg5 VGC VSS cap_cmim w=50u l=50u
 
-* bulk charge on the cascode gate, 3 x 8.5 pF
-xmg0 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195  ; gate at vcas, below the thick oxide's 3.3 v
+* bulk charge on the cascode gate, 5 x 9.1 pF
+xmg0 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195  ; gate at most vcas, below the thick oxide's 3.3 v
 xmg1 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 xmg2 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
+xmg3 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
+xmg4 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 .ends tx_decap
