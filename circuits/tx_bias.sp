@@ -69,8 +69,10 @@ xn_rc vp lb rd VSS sg13_hv_nmos w=2u l=0.45u
 xp_rc vp lc rd VCAS sg13_hv_pmos w=2u l=0.45u
 xn_r rd rep rmid VSS sg13_hv_nmos w=120u l=0.45u ng=24  ; 5 um fingers as in m2, 0.5 uA against 10 uA in 2400 um
 xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=0.5u l=1u
-xn_rm2 rm2 rm2 VSS VSS sg13_lv_nmos w=0.5u l=2u
+xn_rm2 rm2 rm2 VSS VSS sg13_lv_nmos w=0.7u l=2u
+xn_rmc rmid lc VSS VSS sg13_hv_nmos w=1u l=0.45u
 xp_rs rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+xp_vps vp lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
 * push-pull follower onto vgc
 xp_q VGC pb VCAS VCAS sg13_hv_pmos w=5u l=2u
