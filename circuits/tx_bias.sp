@@ -62,21 +62,25 @@ xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; thick-oxide cascode keeps vcas
 xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
-* replica of m2 at the sink's current density, with the follower's level shift in its drain
+* replica of m2 with the follower's level shift in its drain
 xp_r rep pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_vp rep vp vp VCAS sg13_hv_pmos w=10u l=0.45u ng=2
+* the replica is cut at its drain in sleep with rep and vp held at vcas, so it settles from above at wake-up
 xn_rc vp lb rd VSS sg13_hv_nmos w=2u l=0.45u
 xp_rc vp lc rd VCAS sg13_hv_pmos w=2u l=0.45u
 xn_r rd rep rmid VSS sg13_hv_nmos w=120u l=0.45u ng=24  ; 5 um fingers as in m2, 0.5 uA against 10 uA in 2400 um
-xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=0.5u l=1u
+xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=0.5u l=1u  ; this stack sets the middle node's rest point
 xn_rm2 rm2 rm2 VSS VSS sg13_lv_nmos w=0.7u l=2u
 xn_rmc rmid lc VSS VSS sg13_hv_nmos w=1u l=0.45u
 xp_rs rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 xp_vps vp lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
-* push-pull follower onto vgc
-xp_q VGC pb VCAS VCAS sg13_hv_pmos w=5u l=2u
+* follower onto vgc
+xp_q VGC pb VCAS VCAS sg13_hv_pmos w=5u l=2u  ; 3 uA at the level shift's current density
 xp_f VSS vp VGC VCAS sg13_hv_pmos w=60u l=0.45u ng=12
+
+* boost pull-up
+* an nmos follower from vcas stops near 1.1 v at fast, below the replica, so vgc is pulled up by a timed switch and the follower only sinks.
 xp_up1 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up2 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up3 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
@@ -88,6 +92,6 @@ xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
 * sink bias
 xp_sn snp VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xp_snc VSN enb snp VDD sg13_hv_pmos w=1u l=0.45u
-xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u
+xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u  ; about 1.3 uA, mirrored 8 to 1 into the 10 uA sink
 xn_snc VSN enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends tx_bias

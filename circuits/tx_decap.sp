@@ -31,7 +31,7 @@ xmv14 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 xmv15 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 
 * cascode gate
-* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, 69 pF here), so it grows with m2's width.
+* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, 68 pF here), so it grows with m2's width.
 
 * rf part on the cascode gate strap, 6 mim units
 xcg0 VGC VSS cap_cmim w=50u l=50u

@@ -1,0 +1,45 @@
+# Cascode gate replica and wake-up
+
+## Design
+
+The cascode gate (vgc) is set by a thick-oxide replica of M2 in tx_bias. The replica is a 120 um sg13_hv_nmos at L 0.45 um in 5 um fingers, as M2, and carries about 0.5 uA from VCAS, which is the density of the 10 uA middle-node sink in M2's 2400 um. Its source sits on a stack of one thick-oxide and one thin-oxide diode that stands for the middle node's rest point, and its drain holds the level-shift diode of the follower (10 um sg13_hv_pmos). The replica's gate node (rep) is therefore the gate voltage that M2 needs for the sink current with its source at the rest point, and the follower's gate node (vp) lies one PMOS gate-source voltage below it without loading it.
+
+A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources about 3 uA into vgc at the same current density, so vgc rests at rep. Where the replica asks for more than VCAS, its own current source saturates and vgc sits at VCAS. The sink in tx_pa_core is an 8 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed by a copy of vcp.
+
+At wake-up a 200 um sg13_hv_pmos switch pulls vgc to VCAS for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim (about 30 ns at typical) and is cleared at once in sleep. The follower then brings vgc down to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
+
+| figure (bias bench, schematic) | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| vgc settled (V) | 1.714 | 1.707 | 1.650 | 1.545 |
+| vgc 50 ns after bias_en, off settled (%) | 4.8 | 0.1 | 3.3 | 17.8 |
+| vgc 150 ns after bias_en, off settled (%) | 1.9 | 0.3 | 2.0 | 6.0 |
+| middle node at rest (V) | 1.038 | 0.934 | 0.980 | 0.995 |
+| VCAS current awake (uA) | 2.71 | 0.49 | 1.67 | 4.28 |
+| VCAS current asleep (nA) | 0.01 | 0.0005 | 0.0003 | 5.6 |
+
+## Problems met
+
+A thick-oxide NMOS follower cannot source vgc. With its gate and drain at VCAS it reached only 1.09 V into 100 uA at the fast corner, against a replica value of 1.55 V (DC run of the device alone). The pull-up is therefore the timed PMOS switch, and only the pull-down is a follower.
+
+A replica of 0.3 um width at M2's current density gave 1.78 V at fast and 1.88 V at typical, while M2 in 5 um fingers needed 1.47 V and 1.61 V for 10 uA with its source at 0.95 V (DC runs). The narrow-width shift of the thick-oxide threshold is large, so the replica copies M2's finger width.
+
+In the first cut the follower's level-shift diode and its boosted sink hung from the replica's gate node. They drew their current out of the 0.5 uA replica, and vgc settled at 1.05 V at fast (`signoff sim signoff/rieta.toml bias --corner fast --samples 0`). The diode now sits in the replica's drain and carries the replica's own current. The replica's drain then keeps about 0.1 V at fast, which leaves it in saturation in weak inversion.
+
+Thin-oxide gates in the enable chain leak in sleep (1.9 nA for a 1 um sg13_lv_nmos and 4.3 nA for a 1 um sg13_lv_pmos at ff, 1.32 V and 85 C, DC run). They were replaced by thick-oxide gates, and the sink bias's thin-oxide mirror device got a thick-oxide switch in series. The VDD current of the whole tx_bias asleep fell from 58 nA to 32 nA at fast. Of the rest, 28 nA is the off current of the 2 um by 0.5 um thin-oxide NMOS on vcp in the mirror section (DC run of that device alone).
+
+After a wake-up the VCAS current asleep decayed only as the inverse of time (390 nA 100 ns after bias_en fell and 90 nA after 400 ns, at fast). The replica's gate stayed at VCAS while its channel drained slowly through the diode stack, and the gate pin supplied the charge. The replica's middle node is now pulled to VSS in sleep, and the current is 5.6 nA.
+
+## vgc 50 ns after wake-up at fast
+
+vgc reaches VCAS in the boost window at every corner, and at fast it must then come down by 0.34 V through the follower, whose pull-down current grows only exponentially above its 3 uA rest. The row (within 10% at 50 ns) is met at tt, slow and slow_hot and missed at fast. Each attempt below was run with `signoff sim signoff/rieta.toml bias --corner fast --samples 0` and a copy of the deck that saves the replica's nodes.
+
+| attempt | change | vgc at 50 ns | vgc at 150 ns |
+|---|---|---|---|
+| 1 | 1 pF cap_cmim on vp, to hold it against the follower's gate coupling (wells at their sources, replica not yet cut at its drain) | 1.894 V | 1.893 V |
+| 2 | follower and level-shift wells tied to their sources instead of VCAS | 1.889 V | 1.771 V |
+| 3 | five times the follower and its bias during a 100 ns settling window | 1.893 V | 1.859 V |
+| best | replica cut at its drain in sleep, its middle node held at VSS, wells at VCAS | 1.821 V (17.8%) | 1.639 V (6.0%) |
+
+Attempts 1 and 3 load vp, whose only source is the 0.5 uA replica, so the replica settles more slowly than vgc. Attempt 2 couples vgc's rise into vp through the follower's well. During the overshoot at fast the middle node rests near 1.27 V, below VDD, with M1 off.
+
+vgc at slow_hot rests 0.06 V below VCAS, because the diode stack gives almost the same rest point at ss and 85 C as at ff and 85 C. That costs M2 some overdrive at slow_hot.
