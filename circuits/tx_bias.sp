@@ -92,6 +92,6 @@ xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
 * sink bias
 xp_sn snp VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 xp_snc VSN enb snp VDD sg13_hv_pmos w=1u l=0.45u
-xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u  ; about 1.3 uA, mirrored 8 to 1 into the 10 uA sink
+xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u  ; about 1.3 uA, mirrored 7 to 1 into the 10 uA sink
 xn_snc VSN enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends tx_bias

@@ -52,7 +52,7 @@ xm2_15 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 xm2_16 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
 
 * middle-node sink while awake
-xn_sink mid VSN VSS VSS sg13_hv_nmos w=8u l=1u ng=8
+xn_sink mid VSN VSS VSS sg13_hv_nmos w=7u l=1u ng=7
 
 * c1, 3 units (0.2 pF)
 xc1_1 D VSS cap_cmim w=6.63u l=6.63u  ; 67 fF unit for c1, c2 and c3; the stack's own 0.61 pF makes up the rest of the drain capacitance

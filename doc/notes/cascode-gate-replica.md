@@ -4,7 +4,7 @@
 
 The cascode gate (vgc) is set by a thick-oxide replica of M2 in tx_bias. The replica is a 120 um sg13_hv_nmos at L 0.45 um in 5 um fingers, as M2, and carries about 0.5 uA from VCAS (0.6 uA at fast), which is the density of the 10 uA middle-node sink in M2's 2400 um. Its source sits on a stack of one thick-oxide and one thin-oxide diode that stands for the middle node's rest point, and its drain holds the level-shift diode of the follower (10 um sg13_hv_pmos). The replica's gate node (rep) is therefore the gate voltage that M2 needs for the sink current with its source at the rest point, and the follower's gate node (vp) lies one PMOS gate-source voltage below it without loading it.
 
-A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources about 3 uA at fast into vgc at the same current density, so vgc rests at rep. Where the replica asks for more than VCAS, its own current source saturates and vgc sits at VCAS. The sink in tx_pa_core is an 8 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed by a copy of vcp.
+A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources about 3 uA at fast into vgc at the same current density, so vgc rests at rep. Where the replica asks for more than VCAS, its own current source saturates and vgc sits at VCAS. The sink in tx_pa_core is a 7 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed by a copy of vcp. It draws 9.7 uA at typical, read as the load's VDD current awake minus asleep in the bias bench.
 
 At wake-up a 200 um sg13_hv_pmos switch pulls vgc to VCAS for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim and is cleared at once in sleep. The window lasts 30 ns at fast, 59 ns at typical and 136 ns at slow, where the thick-oxide gates switch late. The follower then brings vgc down to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
 
@@ -13,7 +13,7 @@ At wake-up a 200 um sg13_hv_pmos switch pulls vgc to VCAS for the boost window, 
 | vgc settled (V) | 1.714 | 1.707 | 1.650 | 1.545 |
 | vgc 50 ns after bias_en, off settled (%) | 4.8 | 0.1 | 3.3 | 17.8 |
 | vgc 150 ns after bias_en, off settled (%) | 1.9 | 0.3 | 2.0 | 6.0 |
-| middle node at rest (V) | 1.038 | 0.934 | 0.980 | 0.995 |
+| middle node at rest (V) | 1.042 | 0.937 | 0.984 | 0.999 |
 | VCAS current awake (uA) | 2.71 | 0.49 | 1.67 | 4.28 |
 | VCAS current asleep (nA) | 0.01 | 0.0005 | 0.0003 | 5.6 |
 
