@@ -81,10 +81,12 @@ xp_f VSS vp VGC VCAS sg13_hv_pmos w=60u l=0.45u ng=12
 
 * boost pull-up
 * an nmos follower from vcas stops near 1.1 v at fast, below the replica, so vgc is pulled up by a timed switch and the follower only sinks.
-xp_up1 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
-xp_up2 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
-xp_up3 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
-xp_up4 VGC pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+* the resistor makes the charge an rc step toward vcas, so the short window at fast stops it near the replica's value.
+xp_up1 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up2 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up3 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_up4 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xr_up up VGC VSS rppd w=20u l=13.8u b=0  ; 180 ohm, with 75 pF about 15 ns
 
 * cascode gate held at vss in sleep
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
