@@ -6,16 +6,16 @@ The cascode gate (vgc) is set by a thick-oxide replica of M2 in tx_bias. The rep
 
 A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources about 3 uA at fast into vgc at the same current density, so vgc rests at rep. Where the replica asks for more than VCAS, its own current source saturates and vgc sits at VCAS. The sink in tx_pa_core is a 7 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed by a copy of vcp. It draws 9.7 uA at typical, read as the load's VDD current awake minus asleep in the bias bench.
 
-At wake-up a 200 um sg13_hv_pmos switch pulls vgc to VCAS for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim and is cleared at once in sleep. The window lasts 30 ns at fast, 59 ns at typical and 136 ns at slow, where the thick-oxide gates switch late. The follower then brings vgc down to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
+At wake-up a 200 um sg13_hv_pmos switch pulls vgc toward VCAS through a 180 ohm rppd resistor for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim and is cleared at once in sleep. The window lasts 30 ns at fast, 59 ns at typical and 136 ns at slow, where the thick-oxide gates switch late. With vgc's 75 pF the pull-up is an RC step of about 15 ns, so the short window at fast ends near the replica's value and the long one at slow reaches VCAS. The follower then takes vgc to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
 
 | figure (bias bench, schematic) | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| vgc settled (V) | 1.714 | 1.707 | 1.650 | 1.545 |
-| vgc 50 ns after bias_en, off settled (%) | 4.8 | 0.1 | 3.3 | 17.8 |
-| vgc 150 ns after bias_en, off settled (%) | 1.9 | 0.3 | 2.0 | 6.0 |
-| middle node at rest (V) | 1.042 | 0.937 | 0.984 | 0.999 |
-| VCAS current awake (uA) | 2.71 | 0.49 | 1.67 | 4.28 |
-| VCAS current asleep (nA) | 0.01 | 0.0005 | 0.0003 | 5.6 |
+| vgc settled (V) | 1.713 | 1.707 | 1.649 | 1.545 |
+| vgc 50 ns after bias_en, off settled (%) | 1.0 | 7.9 | 7.2 | 8.7 |
+| vgc 150 ns after bias_en, off settled (%) | 0.9 | 0.2 | 1.3 | 4.2 |
+| middle node at rest (V) | 1.041 | 0.937 | 0.983 | 0.999 |
+| VCAS current awake (uA) | 2.71 | 0.51 | 1.69 | 4.28 |
+| VCAS current asleep (nA) | 0.01 | 0.0001 | 0.0002 | 3.9 |
 
 Outside the mirror section, tx_bias draws 1.3 uA at typical and 1.9 uA at fast from VDD while awake and 0.3 nA at fast asleep. These figures are the whole block's current minus that of a copy which keeps only the enable chain and the mirror section, run in the same bench.
 
@@ -29,19 +29,21 @@ In the first cut the follower's level-shift diode and its boosted sink hung from
 
 Thin-oxide gates in the enable chain leak in sleep (1.9 nA for a 1 um sg13_lv_nmos and 4.3 nA for a 1 um sg13_lv_pmos at ff, 1.32 V and 85 C, DC run). They were replaced by thick-oxide gates, and the sink bias's thin-oxide mirror device got a thick-oxide switch in series. The VDD current of the whole tx_bias asleep fell from 58 nA to 32 nA at fast. Of the rest, 28 nA is the off current of the 2 um by 0.5 um thin-oxide NMOS on vcp in the mirror section (DC run of that device alone).
 
-After a wake-up the VCAS current asleep decayed only as the inverse of time (390 nA 100 ns after bias_en fell and 90 nA after 400 ns, at fast). The replica's gate stayed at VCAS while its channel drained slowly through the diode stack, and the gate pin supplied the charge. The replica's middle node is now pulled to VSS in sleep, and the current is 5.6 nA.
+After a wake-up the VCAS current asleep decayed only as the inverse of time (390 nA 100 ns after bias_en fell and 90 nA after 400 ns, at fast). The replica's gate stayed at VCAS while its channel drained slowly through the diode stack, and the gate pin supplied the charge. The replica's middle node is now pulled to VSS in sleep, and the current is 3.9 nA.
 
-## vgc 50 ns after wake-up at fast
+## vgc 50 ns after wake-up
 
-vgc reaches VCAS in the boost window at every corner, and at fast it must then come down by 0.34 V through the follower, whose pull-down current grows only exponentially above its 3 uA rest. The row (within 10% at 50 ns) is met at tt, slow and slow_hot and missed at fast. Each attempt below was run with `signoff sim signoff/rieta.toml bias --corner fast --samples 0` and a copy of the deck that saves the replica's nodes.
+With the switch straight to VCAS, vgc reached VCAS in the window at every corner, and at fast it then had to come down by 0.34 V through the follower, whose pull-down current grows only exponentially above its 3 uA rest. vgc was 17.8% above its settled value 50 ns after bias_en and 6.0% after 150 ns, and the middle node rested near 1.27 V with M1 off during the overshoot. Three changes to the follower did not help. Each was run with `signoff sim signoff/rieta.toml bias --corner fast --samples 0` and a copy of the deck that saves the replica's nodes.
 
-| attempt | change | vgc at 50 ns | vgc at 150 ns |
-|---|---|---|---|
-| 1 | 1 pF cap_cmim on vp, to hold it against the follower's gate coupling (wells at their sources, replica not yet cut at its drain) | 1.894 V | 1.893 V |
-| 2 | follower and level-shift wells tied to their sources instead of VCAS | 1.889 V | 1.771 V |
-| 3 | five times the follower and its bias during a 100 ns settling window | 1.893 V | 1.859 V |
-| best | replica cut at its drain in sleep, its middle node held at VSS, wells at VCAS | 1.821 V (17.8%) | 1.639 V (6.0%) |
+| change | vgc at 50 ns | vgc at 150 ns |
+|---|---|---|
+| 1 pF cap_cmim on vp, to hold it against the follower's gate coupling (wells at their sources, replica not yet cut at its drain) | 1.894 V | 1.893 V |
+| follower and level-shift wells tied to their sources instead of VCAS | 1.889 V | 1.771 V |
+| five times the follower and its bias during a 100 ns settling window | 1.893 V | 1.859 V |
+| none of these, replica cut at its drain in sleep and its middle node held at VSS | 1.821 V | 1.639 V |
 
-Attempts 1 and 3 load vp, whose only source is the 0.5 uA replica, so the replica settles more slowly than vgc. Attempt 2 couples vgc's rise into vp through the follower's well. During the overshoot at fast the middle node rests near 1.27 V, below VDD, with M1 off.
+The first and third load vp, whose only source is the 0.5 uA replica, so the replica settles more slowly than vgc. The second couples vgc's rise into vp through the follower's well.
+
+A narrower switch alone trades the corners against each other: at 60 um vgc was 4.7% off at fast and 19.9% at slow_hot after 50 ns, and at 70 um 10.1% and 12.9%. The 180 ohm resistor in series with the 200 um switch gives the figures in the table above, because the boost window is four to five times longer at slow than at fast.
 
 vgc at slow_hot rests 0.06 V below VCAS, because the diode stack gives almost the same rest point at ss and 85 C as at ff and 85 C. That costs M2 some overdrive at slow_hot.
