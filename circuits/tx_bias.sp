@@ -10,16 +10,19 @@ xn_enb enb en VSS VSS sg13_lv_nmos w=1u l=0.13u
 xp_enb enb en VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * reference cut and vdd-scaled component
-xn_cut IREF en VCN VSS sg13_lv_nmos w=2u l=0.13u
-xp_rs rtop enb VDD VDD sg13_lv_pmos w=1u l=0.13u
-xr_s rtop VCN VSS rppd w=0.5u l=120u b=0
+xn_cut IREF en VCN VSS sg13_lv_nmos w=3u l=0.5u
+xp_cut IREF enb VCN VDD sg13_lv_pmos w=3u l=0.5u  ; transmission gate, the nmos alone starves the reference at slow
+xp_rs rtop enb VDD VDD sg13_lv_pmos w=2u l=0.3u
+xr_s rtop VCN VSS rppd w=0.5u l=350u b=0
 
 * nmos diode
-xn_d1 VCN VCN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+xn_d1 VCN VCN VSS VSS sg13_lv_nmos w=1u l=1u
+
 
 * pmos mirror
-xn_m VCP VCN VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-xp_d VCP VCP VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
+xn_m VCP VCN mg VSS sg13_lv_nmos w=1u l=5u
+xn_men mg en VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp_d VCP VCP VDD VDD sg13_lv_pmos w=4u l=1u
 
 * clamps
 xn_cl VCN enb VSS VSS sg13_lv_nmos w=1u l=0.13u

@@ -1,26 +1,26 @@
 .subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
 * edge combiner, stage 5
-xn5a gb EARLY n5 VSS sg13_lv_nmos w=80u l=0.13u ng=16
-xn5b n5 LATE VSS VSS sg13_lv_nmos w=80u l=0.13u ng=16
-xp5a gb EARLY VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
-xp5b gb LATE VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
+xn5a gb EARLY n5 VSS sg13_lv_nmos w=300u l=0.13u ng=60
+xn5b n5 LATE VSS VSS sg13_lv_nmos w=300u l=0.13u ng=60
+xp5a gb EARLY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+xp5b gb LATE VDD VDD sg13_lv_pmos w=350u l=0.13u ng=70
 
 * inverter 6
-xn6 g gb VSS VSS sg13_lv_nmos w=130u l=0.13u ng=26
-xp6 g gb VDD VDD sg13_lv_pmos w=280u l=0.13u ng=56
+xn6 g gb VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
+xp6 g gb VDD VDD sg13_lv_pmos w=550u l=0.13u ng=110
 
 * inverter supply decoupling, 10 x 0.6 pF
-xcd1 VDD VSS cap_cmim w=20u l=20u  ; 6 pF beside inverter 6, which draws 2.2 pC and 31 mA peak per pulse
-xcd2 VDD VSS cap_cmim w=20u l=20u
-xcd3 VDD VSS cap_cmim w=20u l=20u
-xcd4 VDD VSS cap_cmim w=20u l=20u
-xcd5 VDD VSS cap_cmim w=20u l=20u
-xcd6 VDD VSS cap_cmim w=20u l=20u
-xcd7 VDD VSS cap_cmim w=20u l=20u
-xcd8 VDD VSS cap_cmim w=20u l=20u
-xcd9 VDD VSS cap_cmim w=20u l=20u
-xcd10 VDD VSS cap_cmim w=20u l=20u
+xcd1 VDD VSS cap_cmim w=50u l=50u  ; 6 pF beside inverter 6, which draws 2.2 pC and 31 mA peak per pulse
+xcd2 VDD VSS cap_cmim w=50u l=50u
+xcd3 VDD VSS cap_cmim w=50u l=50u
+xcd4 VDD VSS cap_cmim w=50u l=50u
+xcd5 VDD VSS cap_cmim w=50u l=50u
+xcd6 VDD VSS cap_cmim w=50u l=50u
+xcd7 VDD VSS cap_cmim w=50u l=50u
+xcd8 VDD VSS cap_cmim w=50u l=50u
+xcd9 VDD VSS cap_cmim w=50u l=50u
+xcd10 VDD VSS cap_cmim w=50u l=50u
 
 * m1 switch, 8 x 100 um
 xm1_1 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40

@@ -11,28 +11,54 @@ xp_si t ts VDD VDD sg13_lv_pmos w=2u l=0.13u
 xn_si t ts VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * trigger gate
-xn_g1 gb t gs VSS sg13_lv_nmos w=2u l=0.13u
-xn_g2 gs TRIG_EN VSS VSS sg13_lv_nmos w=2u l=0.13u
-xp_g1 gb t VDD VDD sg13_lv_pmos w=2u l=0.13u
-xp_g2 gb TRIG_EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+xn_g1 gb t gs VSS sg13_lv_nmos w=3u l=0.13u
+xn_g2 gs TRIG_EN VSS VSS sg13_lv_nmos w=3u l=0.13u
+xp_g1 gb t VDD VDD sg13_lv_pmos w=2u l=0.2u
+xp_g2 gb TRIG_EN VDD VDD sg13_lv_pmos w=2u l=0.2u
 
-* late path, starved on both edges
-xp_l1 lp gb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xp_ls d1 VCP lp VDD sg13_lv_pmos w=4u l=0.5u
-xn_ls d1 VCN ln VSS sg13_lv_nmos w=2u l=0.5u
-xn_l1 ln gb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_l2 d2 d1 VDD VDD sg13_lv_pmos w=2u l=0.13u
+* late path, first inverter
+xn_la gl gb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_la gl gb VDD VDD sg13_lv_pmos w=4u l=0.2u
+
+* late path, starved stage
+xp_st lp VCP VDD VDD sg13_lv_pmos w=2u l=1u
+xp_sw d1 gl lp VDD sg13_lv_pmos w=2u l=0.2u
+xp_wsw lw gl VDD VDD sg13_lv_pmos w=1u l=0.2u
+xr_wp lw d1 VSS rppd w=0.5u l=20u b=0
+xn_sw d1 gl st VSS sg13_lv_nmos w=8u l=0.13u
+xn_st st VCN VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+xr_wn d1 wn VSS rhigh w=0.5u l=2u b=0
+xn_wsw wn gl VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* late path, extra inverter and output
 xn_l2 d2 d1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_l3 d3 d2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_l3 d3 d2 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_l4 LATE d3 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_l4 LATE d3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+xp_l2 d2 d1 VDD VDD sg13_lv_pmos w=4u l=0.2u
+xn_l3 LATE d2 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xp_l3 LATE d2 VDD VDD sg13_lv_pmos w=6u l=0.2u
 
-* early path, unstarved copy
-xp_e1 e1 gb VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_e1 e1 gb VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_e2 e2 e1 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_e2 e2 e1 VSS VSS sg13_lv_nmos w=1u l=0.13u
-xp_e3 EARLY e2 VDD VDD sg13_lv_pmos w=2u l=0.13u
-xn_e3 EARLY e2 VSS VSS sg13_lv_nmos w=1u l=0.13u
+* early path, first inverter
+xn_ea ge gb VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_ea ge gb VDD VDD sg13_lv_pmos w=4u l=0.2u
+
+* early path, unstarved copy with short devices in place of the starve pair
+xp_cst cp VSS VDD VDD sg13_lv_pmos w=2u l=0.2u
+xp_csw c1 ge cp VDD sg13_lv_pmos w=2u l=0.2u
+xp_cwsw cw ge VDD VDD sg13_lv_pmos w=1u l=0.2u
+xr_cwp cw c1 VSS rppd w=0.5u l=20u b=0
+xn_csw c1 ge cs VSS sg13_lv_nmos w=8u l=0.13u
+xn_cst cs VDD VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xr_cwn c1 cn VSS rhigh w=0.5u l=2u b=0
+xn_cwsw cn ge VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* pass gate in place of the extra inverter
+xn_tg c1 VDD c3 VSS sg13_lv_nmos w=1u l=0.13u
+xp_tg c1 VSS c3 VDD sg13_lv_pmos w=2u l=0.2u
+
+* early path, output
+xn_e3 EARLY c3 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xp_e3 EARLY c3 VDD VDD sg13_lv_pmos w=6u l=0.2u
+
+* bias decoupling
+xc_vcn VCN VSS cap_cmim w=20u l=20u
+xc_vcp VCP VDD cap_cmim w=10u l=10u
 .ends tx_shaper

@@ -1,49 +1,65 @@
 from typing import NamedTuple
 
-from measure.waveform import checked, crossings
+from measure.waveform import checked, crossings, window
+
+FULL_SWING = 0.9
 
 
-class PulseShape(NamedTuple):
+class GatePulse(NamedTuple):
     width: float
+    top: float
     rise: float
     fall: float
 
 
-def width_at_half(t, v):
-    """Width at 50%, rise time (10-90%) and fall time (90-10%) of one positive pulse.
+def gate_pulse(t, v, vdd):
+    """Width at vdd/2, top, and 10-90% rise and fall of the one gate pulse in v.
 
-    The baseline is the first sample and the top is the peak.
+    v is taken against the bench's ground, so the levels are fractions of vdd
+    and of the top rather than of the first sample. A pulse whose top stays
+    below 90% of vdd has no width.
     """
     t, v = checked(t, v)
-    base = v[0]
-    swing = v.max() - base
-    if swing <= 0:
-        raise ValueError("the signal never rises above its starting level")
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd!r} is not a positive number")
 
-    def level(share):
-        return base + share * swing
-
-    ups = crossings(t, v, level(0.5), rising=True)
-    downs = crossings(t, v, level(0.5), rising=False)
+    half = vdd / 2
+    ups = crossings(t, v, half, rising=True)
+    downs = crossings(t, v, half, rising=False)
     if ups.size != 1 or downs.size != 1 or downs[0] < ups[0]:
         raise ValueError(f"expected one pulse, found {ups.size} rising and {downs.size} "
-                         "falling crossings of half height")
+                         "falling crossings of vdd/2")
     up, down = ups[0], downs[0]
 
-    rise_start = crossings(t, v, level(0.1), rising=True)
-    rise_end = crossings(t, v, level(0.9), rising=True)
-    fall_start = crossings(t, v, level(0.9), rising=False)
-    fall_end = crossings(t, v, level(0.1), rising=False)
+    inside = (t >= up) & (t <= down)
+    top = float(v[inside].max()) if inside.any() else half
+    if top < FULL_SWING * vdd:
+        raise ValueError(f"the pulse tops out at {top:.3f} V, below {FULL_SWING:.0%} of "
+                         f"{vdd:.3f} V, so it has no width")
+
+    low, high = 0.1 * top, 0.9 * top
+    rise_start = crossings(t, v, low, rising=True)
+    rise_end = crossings(t, v, high, rising=True)
+    fall_start = crossings(t, v, high, rising=False)
+    fall_end = crossings(t, v, low, rising=False)
     rise_start, rise_end = rise_start[rise_start <= up], rise_end[rise_end >= up]
     fall_start, fall_end = fall_start[fall_start <= down], fall_end[fall_end >= down]
     if not (rise_start.size and rise_end.size and fall_start.size and fall_end.size):
-        raise ValueError("the pulse does not pass 10% and 90% on both edges")
+        raise ValueError("the pulse does not pass 10% and 90% of its top on both edges")
 
-    return PulseShape(
+    return GatePulse(
         width=float(down - up),
+        top=top,
         rise=float(rise_end[0] - rise_start[-1]),
         fall=float(fall_end[0] - fall_start[-1]),
     )
+
+
+def excursion_after(t, v, start):
+    """Largest value of v from start to the end of the record."""
+    t, v = checked(t, v)
+    _, values = window(t, v, start, t[-1])
+    return float(values.max())
 
 
 def time_above(t, v, level):

@@ -1,18 +1,34 @@
 import sys
 
-from measure.post import read, run
-from measure.shaper import width_at_half
+from measure.post import read, run, setting
+from measure.shaper import excursion_after, gate_pulse
+from measure.waveform import crossings
 
 
-def measure():
-    t, (trig, gate, ground) = read("shaper.dat", 3)
-    shape = width_at_half(t, gate - ground)
+def measure(name):
+    t, (trig, gate, ground) = read(name, 3)
+    vdd = setting("VDD")
+    gate = gate - ground
+
+    # the trigger is a single high pulse
+    rises = crossings(t, trig, vdd / 2, rising=True)
+    falls = crossings(t, trig, vdd / 2, rising=False)
+    if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+        raise ValueError(f"expected one trigger pulse, found {rises.size} rising and "
+                         f"{falls.size} falling edges")
+
+    # the gate pulse belongs to the rising edge, anything later to the fall
+    before_fall = t <= falls[0]
+    pulse = gate_pulse(t[before_fall], gate[before_fall], vdd)
     return {
-        "width_ps": 1e12 * shape.width,
-        "rise_ps": 1e12 * shape.rise,
-        "fall_ps": 1e12 * shape.fall,
+        "width_ps": 1e12 * pulse.width,
+        "top_v": pulse.top,
+        "rise_ps": 1e12 * pulse.rise,
+        "fall_ps": 1e12 * pulse.fall,
+        "fall_excursion_over_vdd": excursion_after(t, gate, falls[0]) / vdd,
     }
 
 
 if __name__ == "__main__":
-    sys.exit(run(measure))
+    name = sys.argv[1] if len(sys.argv) > 1 else "shaper.dat"
+    sys.exit(run(lambda: measure(name)))

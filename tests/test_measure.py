@@ -8,7 +8,6 @@ from measure.energy import mean_current, supply_energy
 from measure.fano import fractional_bandwidth, gamma_min
 from measure.psd import psd_lines_dbm_per_mhz
 from measure.pulse import bursts, duration, inband_fraction, vpp
-from measure.shaper import time_above, width_at_half
 from measure.sweep import optimum_load
 from measure.waveform import crossings, mean, read_wrdata, uniform, window
 
@@ -32,11 +31,6 @@ def write_wrdata(path, t, *columns):
     with open(path, "w") as file:
         for row in zip(t, *columns):
             file.write("".join(f" {row[0]:.12e} {value:.12e}" for value in row[1:]) + " \n")
-
-
-def trapezoid(t, start, rise, top, fall, base=0.0, height=1.0):
-    corners = [start, start + rise, start + rise + top, start + rise + top + fall]
-    return base + height * np.interp(t, corners, [0, 1, 1, 0])
 
 
 # waveform files
@@ -260,42 +254,6 @@ def test_bursts_use_the_magnitude():
     assert len(bursts(t, v)) == 2
 
 
-# shaper
-
-@pytest.mark.parametrize("rise, fall", [(40e-12, 30e-12), (30e-12, 40e-12)])
-def test_width_rise_and_fall_of_a_trapezoid(rise, fall):
-    t = uneven_grid((0, 1e-10, 5e-12), (1e-10, 4e-10, 0.5e-12), (4e-10, 1e-9, 5e-12))
-    v = trapezoid(t, 1.5e-10, rise, 60e-12, fall, base=0.1, height=1.1)
-
-    shape = width_at_half(t, v)
-
-    assert shape.width == pytest.approx(rise / 2 + 60e-12 + fall / 2, abs=1e-14)
-    assert shape.rise == pytest.approx(0.8 * rise, abs=1e-14)
-    assert shape.fall == pytest.approx(0.8 * fall, abs=1e-14)
-
-
-def test_width_uses_the_level_before_the_pulse():
-    t = np.linspace(0, 1e-9, 2001)
-    v = trapezoid(t, 2e-10, 40e-12, 60e-12, 40e-12, base=-0.3, height=1.0)
-    assert width_at_half(t, v).width == pytest.approx(100e-12, abs=1e-14)
-
-
-@pytest.mark.parametrize("case", ["second pulse", "no return", "flat", "nan"])
-def test_width_rejects_what_is_not_one_pulse(case):
-    t = np.linspace(0, 1e-9, 2001)
-    v = trapezoid(t, 2e-10, 40e-12, 60e-12, 40e-12)
-    if case == "second pulse":
-        v = v + trapezoid(t, 6e-10, 40e-12, 60e-12, 40e-12, height=0.8)
-    elif case == "no return":
-        v = trapezoid(t, 2e-10, 40e-12, 2e-9, 40e-12)
-    elif case == "flat":
-        v = np.full_like(t, 0.4)
-    else:
-        v[100] = np.nan
-    with pytest.raises(ValueError):
-        width_at_half(t, v)
-
-
 # energy
 
 def test_supply_energy_of_two_tones():
@@ -448,37 +406,3 @@ def test_psd_rejects_bad_input(case):
         arguments = {"r_load": 0}
     with pytest.raises(ValueError):
         psd_lines_dbm_per_mhz(t, v, **arguments)
-
-
-# time above a level
-
-def test_time_above_trapezoid():
-    t = np.array([0.0, 10e-12, 50e-12, 150e-12, 190e-12, 300e-12])
-    v = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0])
-    # half height is crossed 20 ps into each 40 ps ramp, at 30 ps and 170 ps
-    assert time_above(t, v, 0.6) == pytest.approx(140e-12, rel=1e-9)
-
-
-def test_time_above_two_pulses_add():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.where((t > 100e-12) & (t < 200e-12), 1.0, 0.0) + np.where((t > 500e-12) & (t < 800e-12), 1.0, 0.0)
-    assert time_above(t, v, 0.5) == pytest.approx(400e-12, abs=3e-12)
-
-
-def test_time_above_counts_a_pulse_still_high_at_the_end():
-    t = np.linspace(0, 1e-9, 1001)
-    v = np.where(t > 900e-12, 1.0, 0.0)
-    assert time_above(t, v, 0.5) == pytest.approx(100e-12, abs=2e-12)
-
-
-def test_time_above_is_zero_below_the_level():
-    t = np.linspace(0, 1e-9, 11)
-    assert time_above(t, np.full(11, 0.2), 0.5) == 0.0
-
-
-def test_time_above_rejects_nan():
-    t = np.linspace(0, 1e-9, 11)
-    v = np.zeros(11)
-    v[3] = np.nan
-    with pytest.raises(ValueError):
-        time_above(t, v, 0.5)

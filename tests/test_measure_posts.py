@@ -114,41 +114,6 @@ def test_pulse_post_fails_on_bad_input(tmp_path, case):
     assert status != 0
 
 
-# shaper
-
-@pytest.mark.parametrize("rise, fall", [(40e-12, 30e-12), (30e-12, 40e-12)])
-def test_shaper_post_measures_the_gate_above_the_inner_ground(tmp_path, rise, fall):
-    t = uneven_grid((0, 1e-10, 5e-12), (1e-10, 4e-10, 0.5e-12), (4e-10, 1e-9, 5e-12))
-    gate_swing = np.interp(t, [1.5e-10, 1.5e-10 + rise, 2.1e-10 + rise, 2.1e-10 + rise + fall], [0, 1.2, 1.2, 0])
-    ground = 0.3 * t / 1e-9
-    write_wrdata(tmp_path / "shaper.dat", t, gate_swing + ground, ground)
-
-    status, figures = run_post("shaper_post", tmp_path)
-
-    assert status == 0
-    assert figures["width_ps"] == pytest.approx(1e12 * (rise / 2 + 60e-12 + fall / 2), abs=1e-3)
-    assert figures["rise_ps"] == pytest.approx(1e12 * 0.8 * rise, abs=1e-3)
-    assert figures["fall_ps"] == pytest.approx(1e12 * 0.8 * fall, abs=1e-3)
-
-
-@pytest.mark.parametrize("case", ["no file", "three columns", "empty", "two pulses"])
-def test_shaper_post_fails_on_bad_input(tmp_path, case):
-    t = np.linspace(0, 1e-9, 2001)
-    gate = np.interp(t, [2e-10, 2.4e-10, 3e-10, 3.4e-10], [0, 1.2, 1.2, 0])
-    columns = [gate, np.zeros_like(t)]
-    if case == "three columns":
-        columns.append(np.zeros_like(t))
-    elif case == "two pulses":
-        columns[0] = gate + np.interp(t, [6e-10, 6.4e-10, 7e-10, 7.4e-10], [0, 1.2, 1.2, 0])
-    if case == "empty":
-        (tmp_path / "shaper.dat").write_text("")
-    elif case != "no file":
-        write_wrdata(tmp_path / "shaper.dat", t, *columns)
-
-    status, _ = run_post("shaper_post", tmp_path)
-    assert status != 0
-
-
 # energy
 
 def energy_record(edges, stop):

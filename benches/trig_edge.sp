@@ -1,0 +1,57 @@
+rieta trig edge: a trigger with 5 ns edges through shaper, tapers, combiner and inverter 6 to the switch gate
+.param vdd=1.2 vcas=1.8
+
+* supplies through bond wires
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd_bond 0.2
+lvdd vdd_bond vdd 1n
+vvcas vcas_src 0 {vcas}
+rvcas vcas_src vcas_bond 0.2
+lvcas vcas_bond vcas 1n
+rvss 0 vss_bond 0.2
+lvss vss_bond vss 1n
+
+* logic drivers on a supply of their own
+vlogic logic 0 {vdd}
+vtrig trig_in 0 pwl(0 0 0.5n 0 0.55n {vdd} 15.5n {vdd} 15.55n 0)
+venable enable_in 0 {vdd}
+xbuf_trig trig_fast trig_in logic 0 sg13g2_buf_1
+xbuf_trig_en trig_en enable_in logic 0 sg13g2_buf_1
+xbuf_bias_en bias_en enable_in logic 0 sg13g2_buf_1
+
+* 2.27 ns of rc behind the buffer gives 5 ns from 10% to 90%
+rtrig trig_fast trig 22.7k
+ctrig trig 0 100f
+
+* reference mirror on a supply of its own
+vref ref 0 {vdd}
+iref_leg ref_diode 0 10u
+xmref_diode ref_diode ref_diode ref ref sg13_lv_pmos w=8u l=2u
+xmref_out iref ref_diode ref ref sg13_lv_pmos w=8u l=2u
+
+* bias, shaper, tapers and core with the top level's wire loads
+xbias vdd vcas vss iref bias_en vcn vcp vgc vsn tx_bias
+xshaper vdd vss trig trig_en vcn vcp early late tx_shaper
+xdriver vdd vss early late early_d late_d tx_driver
+xpa vdd vss early_d late_d vgc vsn d x out tx_pa_core
+cw_early early vss 6f
+cw_late late vss 6f
+cw_early_d early_d vss 15f
+cw_late_d late_d vss 15f
+cw_vcn vcn vss 20f
+cw_vcp vcp vss 20f
+xdecap vdd vss vgc tx_decap
+l1 vdd d1 0.25n
+r1 d1 d 0.16
+rload out vss 50
+l3 out vss 1.69n
+
+.options method=gear reltol=1e-4
+.save v(trig) v(xpa.g) v(vss)
+.tran 10p 24n
+.control
+set num_threads=1
+run
+wrdata trig_edge.dat v(trig) v(xpa.g) v(vss)
+.endc
+.end
