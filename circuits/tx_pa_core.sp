@@ -1,17 +1,19 @@
 .subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
 * edge combiner, stage 5
+* Sized for m1 at 8 x 100 um. The combiner and inverter 6 scale with m1's width, and the taper's last
+* stage with the combiner's inputs.
 xn5a gb EARLY n5 VSS sg13_lv_nmos w=300u l=0.13u ng=60
 xn5b n5 LATE VSS VSS sg13_lv_nmos w=300u l=0.13u ng=60
-xp5a gb EARLY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8
+xp5a gb EARLY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; holds gb high only while late is low after a trigger
 xp5b gb LATE VDD VDD sg13_lv_pmos w=350u l=0.13u ng=70
 
 * inverter 6
 xn6 g gb VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
-xp6 g gb VDD VDD sg13_lv_pmos w=550u l=0.13u ng=110
+xp6 g gb VDD VDD sg13_lv_pmos w=550u l=0.13u ng=110  ; strong pull-up so the gate reaches 90% of vdd at slow
 
-* inverter supply decoupling, 10 x 0.6 pF
-xcd1 VDD VSS cap_cmim w=50u l=50u  ; 6 pF beside inverter 6, which draws 2.2 pC and 31 mA peak per pulse
+* inverter supply decoupling, 10 x 3.76 pF
+xcd1 VDD VSS cap_cmim w=50u l=50u  ; the combiner and inverter 6 draw about 4 pC per pulse
 xcd2 VDD VSS cap_cmim w=50u l=50u
 xcd3 VDD VSS cap_cmim w=50u l=50u
 xcd4 VDD VSS cap_cmim w=50u l=50u
