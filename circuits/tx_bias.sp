@@ -13,13 +13,13 @@ xp_enb enb en VDD VDD sg13_lv_pmos w=2u l=0.13u
 xn_cut IREF en VCN VSS sg13_lv_nmos w=3u l=0.5u
 xp_cut IREF enb VCN VDD sg13_lv_pmos w=3u l=0.5u  ; transmission gate, the nmos alone starves the reference at slow
 xp_rs rtop enb VDD VDD sg13_lv_pmos w=2u l=0.3u
-xr_s rtop VCN VSS rppd w=0.5u l=350u b=0  ; about 3.5 uA that rises with vdd, so the starve current follows the supply
+xr_s rtop VCN VSS rppd w=0.5u l=420u b=0  ; about 3 uA that rises with vdd, so the starve current follows the supply
 
 * nmos diode
 xn_d1 VCN VCN VSS VSS sg13_lv_nmos w=1u l=1u
 
 * pmos mirror
-xn_m VCP VCN mg VSS sg13_lv_nmos w=1u l=5u  ; about 3 uA, vcp only times the return edge
+xn_m VCP VCN mg VSS sg13_lv_nmos w=1u l=12u  ; about 1.5 uA, vcp only times the return edge
 xn_men mg en VSS VSS sg13_lv_nmos w=1u l=0.13u
 xp_d VCP VCP VDD VDD sg13_lv_pmos w=4u l=1u
 
