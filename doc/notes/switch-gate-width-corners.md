@@ -32,14 +32,16 @@ A weak leg of rhigh (2 um) and a 2 um switch was placed beside a starve device o
 
 ## Attempt 3: thick-oxide weak leg beside rhigh (adopted)
 
-A thick-oxide NMOS leg (2 um by 0.45 um, gate at the late path's first inverter) was added beside the rhigh leg, which was shortened to 2.8 um. Its current falls at low supply and in the ss corner, so the late edge waits longer where the combiner needs the longer window. `signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0 -j 2` gave:
+A thick-oxide NMOS leg (2 um by 0.45 um, gate at the late path's first inverter) was added beside the rhigh leg, which was shortened to 2.8 um, and the starve device was set to 8.2 um by 1 um. The leg's current falls at low supply and in the ss corner, so the late edge waits longer where the combiner needs the longer window. `signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0 -j 2` and the same command for the trig_edge bench gave:
 
-| corner | width | top | rise | fall |
-|---|---|---|---|---|
-| tt | 103.0 ps | 1.195 V | 37.5 ps | 39.1 ps |
-| slow | none | 0.905 V | | |
-| slow_hot | 103.5 ps | 0.999 V | 46.2 ps | 47.6 ps |
-| fast | 78.6 ps | 1.285 V | 28.6 ps | 31.3 ps |
+| corner | width | top | rise | fall | width, 5 ns TRIG edges |
+|---|---|---|---|---|---|
+| tt | 103.9 ps | 1.195 V | 37.5 ps | 39.2 ps | 103.1 ps |
+| slow | none | 0.903 V | | | none |
+| slow_hot | 102.9 ps | 0.996 V | 45.9 ps | 47.4 ps | 102.6 ps |
+| fast | 79.6 ps | 1.285 V | 28.7 ps | 31.4 ps | 79.3 ps |
+
+The gate's excursion after TRIG falls stayed below 0.002 of VDD wherever a run gave figures.
 
 `signoff sim signoff/rieta.toml shaper --corner tt --samples 30 -j 2` gave the following for width_mismatch. A sample without a width is one whose top stayed below 90% of VDD.
 
