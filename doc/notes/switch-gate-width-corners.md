@@ -47,10 +47,12 @@ The gate's excursion after TRIG falls stayed below 0.002 of VDD wherever a run g
 
 | condition | samples without a width | width range | sigma |
 |---|---|---|---|
-| 1.08 V, -40 C | 11 of 30 (top down to 0.75 V) | 83.3 to 116.0 ps | 8.6 ps |
-| 1.08 V, 85 C | 6 of 30 (top down to 0.88 V) | 85.3 to 118.3 ps | 7.9 ps |
-| 1.32 V, -40 C | 0 | 84.3 to 103.9 ps | 4.5 ps |
-| 1.32 V, 85 C | 0 | 87.1 to 108.3 ps | 4.8 ps |
+| 1.08 V, -40 C | 11 of 30 (top down to 0.76 V) | 84.0 to 116.7 ps | 8.6 ps |
+| 1.08 V, 85 C | 5 of 30 (top down to 0.88 V) | 82.6 to 118.7 ps | 8.4 ps |
+| 1.32 V, -40 C | 0 | 85.3 to 104.9 ps | 4.5 ps |
+| 1.32 V, 85 C | 0 | 88.0 to 109.2 ps | 4.8 ps |
+
+Each mismatch run took about 5 s of one core (121 runs in 5 min on two), against the 4 s planned.
 
 A variant with four times the area in the bias diode (2 um by 2 um), the thick-oxide leg (4 um by 0.9 um) and the rhigh leg (1 um by 5.6 um), and a 12 um starve device, gave 93.5 ps at tt and 68.1 ps at fast but no full pulse at slow or slow_hot, and was not adopted.
 
