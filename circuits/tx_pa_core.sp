@@ -22,57 +22,62 @@ xcd8 VDD VSS cap_cmim w=20u l=20u
 xcd9 VDD VSS cap_cmim w=20u l=20u
 xcd10 VDD VSS cap_cmim w=20u l=20u
 
-* m1 switch, 8 x 100 um
-xm1_1 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_2 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_3 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_4 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_5 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_6 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_7 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
-xm1_8 mid g VSS VSS sg13_lv_nmos w=100u l=0.13u ng=40
+* m1 switch, 13 x 94.23 um
+xm1_1 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38  ; 1225 um from the search, 12 x 100 um gave 0.03 V less at slow_hot
+xm1_2 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_3 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_4 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_5 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_6 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_7 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_8 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_9 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_10 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_11 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_12 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
+xm1_13 mid g VSS VSS sg13_lv_nmos w=94.23u l=0.13u ng=38
 
-* m2 cascode, 16 x 150 um
-* Split into 150 um instances because the model puts a fixed gate resistance in each instance.
-xm2_01 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_02 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_03 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_04 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_05 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_06 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_07 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_08 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_09 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_10 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_11 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_12 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_13 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_14 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_15 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
-xm2_16 D VGC mid VSS sg13_hv_nmos w=150u l=0.45u ng=30
+* m2 cascode, 25 x 147 um
+* Split into instances of at most 150 um because the model puts a fixed gate resistance in each instance.
+xm2_01 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_02 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_03 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_04 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_05 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_06 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_07 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_08 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_09 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_10 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_11 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_12 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_13 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_14 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_15 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_16 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_17 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_18 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_19 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_20 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_21 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_22 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_23 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_24 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
+xm2_25 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
 
 * middle-node sink while awake
 xn_sink mid VSN VSS VSS sg13_hv_nmos w=1u l=2u
 
-* c1, 3 units (0.2 pF)
-xc1_1 D VSS cap_cmim w=6.63u l=6.63u  ; 67 fF unit for c1, c2 and c3; the stack's own 0.61 pF makes up the rest of the drain capacitance
-xc1_2 D VSS cap_cmim w=6.63u l=6.63u
-xc1_3 D VSS cap_cmim w=6.63u l=6.63u
+* c1, 1 x 143 fF
+xc1_1 D VSS cap_cmim w=9.72u l=9.72u  ; the stack's own drain capacitance makes up the rest of c1
 
-* c2, 3 units (0.2 pF)
-xc2_1 X VSS cap_cmim w=6.63u l=6.63u
-xc2_2 X VSS cap_cmim w=6.63u l=6.63u
-xc2_3 X VSS cap_cmim w=6.63u l=6.63u
+* c2, 2 x 276 fF
+xc2_1 X VSS cap_cmim w=13.51u l=13.51u
+xc2_2 X VSS cap_cmim w=13.51u l=13.51u
 
-* c3, 9 units (0.6 pF)
-xc3_1 X OUT cap_cmim w=6.63u l=6.63u
-xc3_2 X OUT cap_cmim w=6.63u l=6.63u
-xc3_3 X OUT cap_cmim w=6.63u l=6.63u
-xc3_4 X OUT cap_cmim w=6.63u l=6.63u
-xc3_5 X OUT cap_cmim w=6.63u l=6.63u
-xc3_6 X OUT cap_cmim w=6.63u l=6.63u
-xc3_7 X OUT cap_cmim w=6.63u l=6.63u
-xc3_8 X OUT cap_cmim w=6.63u l=6.63u
-xc3_9 X OUT cap_cmim w=6.63u l=6.63u
+* c3, 3 x 236 fF
+xc3_1 X OUT cap_cmim w=12.48u l=12.48u
+xc3_2 X OUT cap_cmim w=12.48u l=12.48u
+xc3_3 X OUT cap_cmim w=12.48u l=12.48u
 
 .ends tx_pa_core
