@@ -33,7 +33,7 @@ def drain_capacitors(netlist_text):
 
 
 def drain_deck(env, c1_units):
-    """Switch off (IN low), drain held at VDD with a unit AC source; c1's units copied on a node of their own."""
+    """Switch off (early low, late high), drain held at VDD with a unit AC source; c1 copied on a node of its own."""
     lines = [
         "* drain capacitance with the switch off",
         f".include {env['header']}",
@@ -42,7 +42,7 @@ def drain_deck(env, c1_units):
         "vgc vgc 0 {vcas}",
         "vsup vdd 0 {vdd}",
         "vdrain d 0 dc {vdd} ac 1",
-        "xstack vdd 0 0 vgc d 0 0 tx_pa_core",
+        "xstack vdd 0 0 vdd vgc 0 d 0 0 tx_pa_core",
         "",
         "* c1 alone",
         "vcopy c1 0 dc {vdd} ac 1",
@@ -85,7 +85,7 @@ def main():
         prepare(env["dir"])
         total, c1 = drain_capacitance(env)
         stack = total - c1
-        input_width_ps, energies, widths = sweep(env)
+        _, energies, _, _, _ = sweep(env)
         ropt = optimum_load(LOADS_OHM, energies)
         gamma = gamma_min(ropt, stack, F_LOW_HZ, F_HIGH_HZ)
         bandwidth = fractional_bandwidth(ropt, stack, GAMMA_10DB, F_CENTER_HZ)

@@ -7,16 +7,18 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure.sweep import optimum_load
+from measure.sweep import load_energy, optimum_load
+from measure.waveform import read_wrdata
 
 LOADS_OHM = (2, 3, 4, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60)
 GATE_WIDTH_PS = 90.0
-RAMP_PS = 40.0
+EDGE_PS = 30.0
 START_PS = 100.0
 STOP_PS = 1500.0
 CALIBRATION_LOAD_OHM = 10
 CALIBRATION_STEPS = 9
-INPUT_WIDTH_RANGE_PS = (50.0, 250.0)
+SPACING_RANGE_PS = (40.0, 250.0)
+STEP_DRIVERS = 6
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -45,29 +47,33 @@ def prepare(folder):
     shutil.copy(SPICEINIT, folder / ".spiceinit")
 
 
-def stack_deck(env, input_width_ps, loads_ohm, title):
-    """The stack driven from a 90 ps trapezoid through a kit inverter, its drain on a resistor behind a choke."""
+def stack_deck(env, spacing_ps, loads_ohm, title):
+    """The core driven by early and late steps through kit inverters, its drain on a resistor behind a choke."""
     vdd = env["vdd"]
-    fall_start = START_PS + input_width_ps
-    # inverted trapezoid, since the kit inverter turns it into the positive pulse at IN
-    source = (f"0 {vdd} {START_PS}p {vdd} {START_PS + RAMP_PS}p 0 "
-              f"{fall_start}p 0 {fall_start + RAMP_PS}p {vdd}")
+    early = START_PS
+    late = START_PS + spacing_ps
     lines = [
         f"* {title}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {STDCELLS}",
         "",
-        "vdd vdd 0 {vdd}",
+        "* an ideal supply here collapses the time step once the switch turns off",
+        "vdd vdd_src 0 {vdd}",
+        "rvdd vdd_src vdd_bond 0.2",
+        "lvdd vdd_bond vdd 1n",
         "vgc vgc 0 {vcas}",
-        f"vtrap trap 0 pwl({source})",
+        f"vearly early_in 0 pwl(0 {vdd} {early}p {vdd} {early + EDGE_PS}p 0)",
+        f"vlate late_in 0 pwl(0 0 {late}p 0 {late + EDGE_PS}p {vdd})",
         "",
-        "* four kit inverters in parallel drive the core's own inverters",
+        "* early rises and late falls, each through a bank of kit inverters",
     ]
-    lines += [f"xinv{k} in trap vdd 0 sg13g2_inv_16" for k in range(1, 5)]
+    lines += [f"xearly{k} early early_in vdd 0 sg13g2_inv_16" for k in range(1, STEP_DRIVERS + 1)]
+    lines += [f"xlate{k} late late_in vdd 0 sg13g2_inv_16" for k in range(1, STEP_DRIVERS + 1)]
     lines += [
         "",
-        "xstack vdd 0 in vgc d 0 0 tx_pa_core",
+        "* sink off, c2 and c3 shorted",
+        "xstack vdd 0 early late vgc 0 d 0 0 tx_pa_core",
         "",
         "* rf choke and dc block, far outside the band",
         "lchoke vdd d 100n",
@@ -76,17 +82,19 @@ def stack_deck(env, input_width_ps, loads_ohm, title):
         "",
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
+        "save v(load) v(xstack.g)",
     ]
     half = vdd / 2
     for load in loads_ohm:
         lines += [
             f"alter rload = {load}",
-            f"tran 1p {STOP_PS}p",
+            f"tran 1p {STOP_PS}p 0 2p",
             "let tend = time[length(time) - 1]",
-            f"let power = v(load) * v(load) / {load}",
-            f"meas tran energy integ power from=0 to={STOP_PS}p",
+            "let top = maximum(v(xstack.g))",
             f"meas tran gate_width trig v(xstack.g) val={half} rise=1 targ v(xstack.g) val={half} fall=1",
-            f'echo "result {load} tend=$&tend energy=$&energy width=$&gate_width"',
+            f"wrdata load{load}.dat v(load)",
+            f'echo "result {load} tend=$&tend width=$&gate_width top=$&top"',
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -106,39 +114,39 @@ def run_ngspice(folder, name, text):
 
 
 def parse_results(body, loads_ohm):
-    """End time, energy and gate width at each load; a failed measure leaves None."""
+    """End time, gate width and gate top at each load; a failed measure leaves None."""
     results = {}
     for line in re.findall(r"^result .*$", body, re.M):
         fields = dict(re.findall(r"(\w+)=(\S+)", line))
         load = float(line.split()[1])
         values = {}
-        for key in ("tend", "energy", "width"):
+        for key in ("tend", "width", "top"):
             try:
                 values[key] = float(fields[key])
             except (KeyError, ValueError):
                 values[key] = None
         if values["tend"] is None or values["tend"] < STOP_PS * 1e-12 * (1 - 1e-6):
             raise BenchError(f"the transient at {load:g} ohm did not reach {STOP_PS} ps")
-        results[load] = (values["energy"], values["width"])
+        results[load] = (values["width"], values["top"])
     missing = [load for load in loads_ohm if float(load) not in results]
     if missing:
         raise BenchError(f"no result for loads {missing}")
     return results
 
 
-def gate_width_ps(env, input_width_ps, index):
+def gate_width_ps(env, spacing_ps, index):
     body = run_ngspice(env["dir"], f"calibrate{index}",
-                       stack_deck(env, input_width_ps, (CALIBRATION_LOAD_OHM,), "switch gate width"))
-    energy, width = parse_results(body, (CALIBRATION_LOAD_OHM,))[float(CALIBRATION_LOAD_OHM)]
+                       stack_deck(env, spacing_ps, (CALIBRATION_LOAD_OHM,), "switch gate width"))
+    width, _ = parse_results(body, (CALIBRATION_LOAD_OHM,))[float(CALIBRATION_LOAD_OHM)]
     # no gate width means the pulse died on the way to the switch gate
     return width * 1e12 if width else 0.0
 
 
 def calibrate(env):
-    """Input width that gives 90 ps at the switch gate, by bisection; the gate width rises with the input width."""
-    low, high = INPUT_WIDTH_RANGE_PS
+    """Step spacing that gives 90 ps at the switch gate, by bisection; the gate width rises with the spacing."""
+    low, high = SPACING_RANGE_PS
     if gate_width_ps(env, high, 0) < GATE_WIDTH_PS:
-        raise BenchError(f"even {high} ps at the input gives less than {GATE_WIDTH_PS} ps at the switch gate")
+        raise BenchError(f"even {high} ps between the steps gives less than {GATE_WIDTH_PS} ps at the switch gate")
     for step in range(1, CALIBRATION_STEPS + 1):
         middle = 0.5 * (low + high)
         if gate_width_ps(env, middle, step) < GATE_WIDTH_PS:
@@ -149,31 +157,40 @@ def calibrate(env):
 
 
 def sweep(env):
-    """Energy per pulse in joules at each load, and the switch gate width at each load in seconds."""
+    """Whole and in-band energy per pulse at each load in joules, and the gate's width and top at the calibration load."""
     prepare(env["dir"])
-    input_width_ps = calibrate(env)
-    body = run_ngspice(env["dir"], "sweep", stack_deck(env, input_width_ps, LOADS_OHM, "optimum-load sweep"))
+    spacing = calibrate(env)
+    body = run_ngspice(env["dir"], "sweep", stack_deck(env, spacing, LOADS_OHM, "optimum-load sweep"))
     results = parse_results(body, LOADS_OHM)
-    energies = [results[float(load)][0] for load in LOADS_OHM]
-    widths = [results[float(load)][1] for load in LOADS_OHM]
-    if any(value is None or value <= 0 for value in energies + widths):
-        raise BenchError("an energy or gate width measure failed")
-    return input_width_ps, energies, widths
+    energies, inband = [], []
+    for load in LOADS_OHM:
+        t, (volts,) = read_wrdata(env["dir"] / f"load{load}.dat", 1)
+        whole, part = load_energy(t, volts, load)
+        energies.append(whole)
+        inband.append(part)
+    width, top = results[float(CALIBRATION_LOAD_OHM)]
+    if width is None or width <= 0 or top is None:
+        raise BenchError("the gate width or top measure failed")
+    return spacing, energies, inband, width, top
 
 
 def main():
     try:
         env = environment()
-        input_width_ps, energies, widths = sweep(env)
+        spacing, energies, inband, width, top = sweep(env)
         ropt = optimum_load(LOADS_OHM, energies)
     except (BenchError, ValueError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
-    print(f"input_width_ps = {input_width_ps:.1f}")
-    print(f"gate_width_ps = {widths[LOADS_OHM.index(CALIBRATION_LOAD_OHM)] * 1e12:.1f}")
-    for load, energy in zip(LOADS_OHM, energies):
-        print(f"e_pj_r{load} = {energy * 1e12:.4f}")
+    print(f"spacing_ps = {spacing:.1f}")
+    print(f"gate_width_ps = {width * 1e12:.1f}")
+    print(f"gate_top_v = {top:.3f}")
+    for load, whole, part in zip(LOADS_OHM, energies, inband):
+        print(f"e_pj_r{load} = {whole * 1e12:.4f}")
+        print(f"e_inband_pj_r{load} = {part * 1e12:.4f}")
+        print(f"inband_pct_r{load} = {100 * part / whole:.2f}")
     print(f"e_max_pj = {max(energies) * 1e12:.4f}")
+    print(f"e_inband_max_pj = {max(inband) * 1e12:.4f}")
     print(f"ropt_ohm = {ropt:.2f}")
     return 0
 

@@ -69,7 +69,7 @@ xm2_25 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
 xn_sink mid VSN VSS VSS sg13_hv_nmos w=1u l=2u
 
 * c1, 1 x 143 fF
-xc1_1 D VSS cap_cmim w=9.72u l=9.72u  ; the stack's own drain capacitance makes up the rest of c1
+xc1_1 D VSS cap_cmim w=9.72u l=9.72u  ; the stack's own 1.51 pF makes up the rest of the drain capacitance
 
 * c2, 2 x 276 fF
 xc2_1 X VSS cap_cmim w=13.51u l=13.51u

@@ -13,10 +13,8 @@ PULSES = 4
 TAIL = 0.9
 
 
-def measure():
-    t, (trig, *supplies) = read("energy.dat", 7)
-    volts, currents = supplies[0::2], supplies[1::2]
-
+def pulse_window(t, trig):
+    """Start and end of the last PULSES trigger periods."""
     edges = rising_edges(t, trig)
     if edges.size < PULSES + 1:
         raise ValueError(f"{edges.size} trigger edges, at least {PULSES + 1} needed")
@@ -28,9 +26,16 @@ def measure():
     end = edges[-1] + TAIL * period
     if end > t[-1]:
         raise ValueError(f"the record ends at {t[-1]:.6g} s, before the window's end at {end:.6g} s")
+    return end - PULSES * period, end
+
+
+def measure():
+    t, (trig, *supplies) = read("energy.dat", 7)
+    volts, currents = supplies[0::2], supplies[1::2]
+    start, end = pulse_window(t, trig)
 
     # a supply that delivers power carries negative current in ngspice
-    delivered = supply_energy(t, volts, [-i for i in currents], end - PULSES * period, end)
+    delivered = supply_energy(t, volts, [-i for i in currents], start, end)
     return {"pulse_pj": 1e12 * delivered / PULSES}
 
 

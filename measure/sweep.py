@@ -1,5 +1,8 @@
 import numpy as np
 
+from measure.pulse import inband_fraction
+from measure.waveform import checked
+
 
 def optimum_load(loads_ohm, energies_j):
     """Load at the vertex of the parabola through the highest energy and its neighbours, in log(load)."""
@@ -24,3 +27,14 @@ def optimum_load(loads_ohm, energies_j):
     if denominator == 0:
         raise ValueError("the three energies around the peak are equal")
     return float(np.exp(x1 - 0.5 * numerator / denominator))
+
+
+def load_energy(t, v, r_ohm):
+    """Energy into a resistor from its voltage, whole and within 3.1 to 10.6 GHz, in joules."""
+    if not (np.isfinite(r_ohm) and r_ohm > 0):
+        raise ValueError(f"load {r_ohm!r} is not a positive resistance")
+    t, v = checked(t, v)
+    whole = float(np.trapezoid(v**2, t) / r_ohm)
+    if whole <= 0:
+        raise ValueError("no energy reached the load")
+    return whole, whole * inband_fraction(t, v)
