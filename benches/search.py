@@ -7,7 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-
 CORNERS = ("tt", "slow", "slow_hot", "fast")
 VPP_CORNERS = ("slow_hot", "slow")
 INBAND_MIN_PCT = 77.0
