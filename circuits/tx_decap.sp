@@ -31,20 +31,24 @@ xmv14 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 xmv15 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 
 * cascode gate
-* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, 68 pF here), so it grows with m2's width.
+* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, so 7.5 pF for
+* the 3675 um cascode), so it grows with m2's width; 90 pF here
 
-* rf part on the cascode gate strap, 6 mim units
+* rf part on the cascode gate strap, 7 mim units
 xcg0 VGC VSS cap_cmim w=50u l=50u
 xcg1 VGC VSS cap_cmim w=50u l=50u
 xcg2 VGC VSS cap_cmim w=50u l=50u
 xcg3 VGC VSS cap_cmim w=50u l=50u
 xcg4 VGC VSS cap_cmim w=50u l=50u
 xcg5 VGC VSS cap_cmim w=50u l=50u
+xcg6 VGC VSS cap_cmim w=50u l=50u
 
-* bulk charge on the cascode gate, 5 x 9.1 pF
+* bulk charge on the cascode gate, 7 x 9.1 pF
 xmg0 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195  ; gate at most vcas, below the thick oxide's 3.3 v
 xmg1 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 xmg2 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 xmg3 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 xmg4 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
+xmg5 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
+xmg6 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
 .ends tx_decap

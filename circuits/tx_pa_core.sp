@@ -1,16 +1,16 @@
 .subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
 * edge combiner, stage 5
-* Sized for m1 at 8 x 100 um. The combiner and inverter 6 scale with m1's width, and the taper's last
-* stage with the combiner's inputs.
-xn5a gb EARLY n5 VSS sg13_lv_nmos w=300u l=0.13u ng=60
-xn5b n5 LATE VSS VSS sg13_lv_nmos w=300u l=0.13u ng=60
-xp5a gb EARLY VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8  ; holds gb high only while late is low after a trigger
-xp5b gb LATE VDD VDD sg13_lv_pmos w=350u l=0.13u ng=70
+* Sized for m1 at 1225 um, 1.53 times the 800 um they were first set for. The combiner and inverter 6
+* scale with m1's width, and the taper's last stage with the combiner's inputs.
+xn5a gb EARLY n5 VSS sg13_lv_nmos w=460u l=0.13u ng=92
+xn5b n5 LATE VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
+xp5a gb EARLY VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12  ; holds gb high only while late is low after a trigger
+xp5b gb LATE VDD VDD sg13_lv_pmos w=535u l=0.13u ng=107
 
 * inverter 6
-xn6 g gb VSS VSS sg13_lv_nmos w=200u l=0.13u ng=40
-xp6 g gb VDD VDD sg13_lv_pmos w=550u l=0.13u ng=110  ; strong pull-up so the gate reaches 90% of vdd at slow
+xn6 g gb VSS VSS sg13_lv_nmos w=305u l=0.13u ng=61
+xp6 g gb VDD VDD sg13_lv_pmos w=840u l=0.13u ng=168  ; strong pull-up so the gate reaches 90% of vdd at slow
 
 * inverter supply decoupling, 10 x 3.76 pF
 xcd1 VDD VSS cap_cmim w=50u l=50u  ; the combiner and inverter 6 draw about 4 pC per pulse
