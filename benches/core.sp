@@ -1,4 +1,4 @@
-rieta core: early and late steps through kit inverters into the drawn core, switch gate at vdd/2
+rieta core: early and late steps through kit inverters into the core, switch gate at vdd/2
 .param vdd=1.2 vcas=1.8
 
 * supplies through bond wires
@@ -9,22 +9,28 @@ rvss 0 vss_bond 0.2
 lvss vss_bond vss 1n
 vvgc vgc 0 {vcas}
 
-* early rises, late falls 90 ps later, each through two kit inverter stages
+* early rises, late falls 90 ps later, each through three kit inverter stages that taper about 4
 vlogic logic 0 {vdd}
 vearly early_in 0 pwl(0 0 100p 0 140p {vdd})
 vlate late_in 0 pwl(0 {vdd} 190p {vdd} 230p 0)
-xe1 early_b early_in logic 0 sg13g2_inv_4
-xe2 early early_b logic 0 sg13g2_inv_16
+xe1 early_a early_in logic 0 sg13g2_inv_4
+xe2 early_b early_a logic 0 sg13g2_inv_16
+xl1 late_a late_in logic 0 sg13g2_inv_4
+xl2 late_b late_a logic 0 sg13g2_inv_16
 xe3 early early_b logic 0 sg13g2_inv_16
-xl1 late_b late_in logic 0 sg13g2_inv_4
-xl2 late late_b logic 0 sg13g2_inv_16
+xe4 early early_b logic 0 sg13g2_inv_16
+xe5 early early_b logic 0 sg13g2_inv_16
+xe6 early early_b logic 0 sg13g2_inv_16
 xl3 late late_b logic 0 sg13g2_inv_16
+xl4 late late_b logic 0 sg13g2_inv_16
+xl5 late late_b logic 0 sg13g2_inv_16
+xl6 late late_b logic 0 sg13g2_inv_16
 
 * core and a lumped network into 50 ohm
 xdut vdd vss early late vgc vss d x out tx_pa_core
-xcoil1 vdd d rieta_ind l=0.19n
-xcoil2 d x rieta_ind l=0.33n
-xcoil3 out vss rieta_ind l=3n
+xcoil1 vdd d rieta_ind l=0.102n
+xcoil2 d x rieta_ind l=0.271n
+xcoil3 out vss rieta_ind l=1.6n
 rload out vss 50
 
 .options method=gear reltol=1e-4

@@ -11,21 +11,23 @@ os.environ.setdefault("KLAYOUT_PATH", KLAYOUT)
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-# devices as in the schematic: (finger width um, length um, fingers, instances)
-M1 = (2.5, 0.13, 40, 8)
-M2 = (5.0, 0.45, 30, 16)
-SINK = (1.0, 2.0, 1, 1)
-N5A = (2.5, 0.13, 16, 2)
-N5B = (0.8, 0.13, 50, 2)
-P5 = (5.0, 0.13, 20, 1)
-N6 = (2.5, 0.13, 26, 2)
-P6 = (5.0, 0.13, 56, 1)
+# devices as in the schematic: (width of one instance um, length um, fingers, instances); the driver's
+# nmos and pmos rows each keep one finger width, so that their buses line up
+M1 = (94.23, 0.13, 38, 13)
+M2 = (147.0, 0.45, 29, 25)
+SINK = (7.0, 1.0, 7, 1)
+N5A = (460.0, 0.13, 92, 1)
+N5B = (460.0, 0.13, 92, 1)
+P5A = (60.0, 0.13, 12, 1)
+P5B = (535.0, 0.13, 107, 1)
+N6 = (305.0, 0.13, 61, 1)
+P6 = (840.0, 0.13, 168, 1)
 
 # capacitor units: (side um, count)
-C1 = (6.63, 3)
-C2 = (6.63, 3)
-C3 = (6.63, 9)
-DECAP = (20.0, 10)
+C1 = (9.72, 1)
+C2 = (13.51, 2)
+C3 = (12.48, 3)
+DECAP = (50.0, 10)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -108,10 +110,10 @@ class Block:
     """A finger array: sources to a Metal2 bus below, drains to one above, gates strapped in Metal3 between."""
 
     def __init__(self, drawing, parent, device, size, x, y, mirror=False, tap=True, tap_to_source=True):
-        finger, length, fingers, _ = size
+        width, length, fingers, _ = size
         d = drawing
         cell = d.layout.create_cell(f"{device}_{x}_{y}")
-        body = d.pcell(device, w=f"{finger * fingers:.4g}u", l=f"{length}u", ng=fingers)
+        body = d.pcell(device, w=f"{width:.6g}u", l=f"{length}u", ng=fingers)
         d.place(cell, body, 0, 0)
 
         strips = sorted({(b.left, b.right, b.bottom, b.top)
@@ -200,8 +202,11 @@ def caps(drawing, parent, size, x, y, gap=1200):
     pitch = int(side * 1000) + gap
     for k in range(count):
         drawing.place(parent, unit, x + k * pitch, y)
-    top = (x + 165, y + 165, x + (count - 1) * pitch + int(side * 1000) - 165, y + int(side * 1000) - 165)
-    bottom = (x - 600, y - 600, x + (count - 1) * pitch + int(side * 1000) + 600, y + int(side * 1000) + 600)
+    plate = unit.bbox_per_layer(drawing.index["TopMetal1"])
+    plate_bottom = unit.bbox_per_layer(drawing.index["Metal5"])
+    top = (x + plate.left, y + plate.bottom, x + (count - 1) * pitch + plate.right, y + plate.top)
+    bottom = (x + plate_bottom.left, y + plate_bottom.bottom, x + (count - 1) * pitch + plate_bottom.right,
+              y + plate_bottom.top)
     drawing.box(parent, "TopMetal1", *top)
     return top, bottom
 
@@ -212,21 +217,27 @@ def draw():
     metal = lambda layer, rect: d.box(top, layer, *rect)
     gap = 8000
 
-    # driver: stage 5 and inverter 6, nmos below, pmos mirrored above so the outputs share one bus
+    # driver: stage 5 and inverter 6, nmos below, pmos mirrored above so that the outputs share one bus;
+    # both stage 5 pmos sit over the upper nmos of the stack, whose drain is their output too
+    finger = int(round(1000 * N6[0] / N6[2]))
     n5b = row(d, top, "nmos", N5B, 0, 0)
     n5a = row(d, top, "nmos", N5A, span(n5b, "S")[2] + gap, 0, tap_to_source=False)
-    n6 = row(d, top, "nmos", N6, span(n5a, "S")[2] + gap, 0)
-    p_row = n6[0]["D"][1] + 1130 + BUS + int(P6[0] * 1000)
-    p5b = row(d, top, "pmos", P5, n5b[0]["S"][0], p_row, mirror=True)
-    p5a = row(d, top, "pmos", P5, n5a[0]["S"][0], p_row, mirror=True)
-    p6 = row(d, top, "pmos", P6, n6[0]["S"][0], p_row, mirror=True)
+    p_row = n5a[0]["D"][1] + 1130 + BUS + int(round(1000 * P6[0] / P6[2]))
+    p5b = row(d, top, "pmos", P5B, n5a[0]["S"][0], p_row, mirror=True)
+    p5a = row(d, top, "pmos", P5A, span(p5b, "S")[2] + 3000, p_row, mirror=True)
+    n6_x = max(span(n5a, "S")[2], span(p5a, "S")[2]) + gap
+    n6 = row(d, top, "nmos", N6, n6_x, 0)
+    p6 = row(d, top, "pmos", P6, n6_x, p_row, mirror=True)
     driver_end = max(span(n6, "S")[2], span(p6, "S")[2])
+    if n6[0]["D"] != (n6[0]["D"][0], n5a[0]["D"][1], n6[0]["D"][2], n5a[0]["D"][3]) or finger <= 0:
+        raise ValueError("the driver's nmos must share one finger width")
 
     # switch stack in two halves mirrored about the drain bus, m1 outside, m2 inside
     stack_x = driver_end + 12000
     m2_pitch = M2[2] * 830 + 300 + 1000
-    half = M1[3] // 2, M2[3] // 2
-    m1_low = row(d, top, "nmos", (*M1[:3], half[0]), stack_x, 0, 2 * m2_pitch)
+    half = (M1[3] + 1) // 2, (M2[3] + 1) // 2
+    m1_pitch = m2_pitch * half[1] // half[0]
+    m1_low = row(d, top, "nmos", (*M1[:3], half[0]), stack_x, 0, m1_pitch)
     m2_y = m1_low[0]["D"][1] + 500 + BUS
     m2_low = row(d, top, "nmosHV", (*M2[:3], half[1]), stack_x, m2_y, m2_pitch, tap=False)
     drain = m2_low[0]["D"]
@@ -234,7 +245,7 @@ def draw():
     m2_up = row(d, top, "nmosHV", (*M2[:3], M2[3] - half[1]), stack_x, m2_up_y, m2_pitch, mirror=True,
                 tap=False)
     m1_up_y = m2_up[0]["S"][1] + m1_low[0]["D"][3]
-    m1_up = row(d, top, "nmos", (*M1[:3], M1[3] - half[0]), stack_x, m1_up_y, 2 * m2_pitch, mirror=True)
+    m1_up = row(d, top, "nmos", (*M1[:3], M1[3] - half[0]), stack_x, m1_up_y, m1_pitch, mirror=True)
     stack_end = max(span(m1_low, "S")[2], span(m2_low, "S")[2])
     sink = row(d, top, "nmosHV", SINK, stack_end + 6000, 0)
     end = span(sink, "S")[2] + 1500
@@ -275,16 +286,16 @@ def draw():
     supply = (supply[0], supply[1], supply[2], supply[3] + 600)
     metal("TopMetal1", supply)
 
-    # late and early gates
+    # late gate on the left, early gate right of stage 5
     late = (-3200, n5b[0]["G"][1], -2000, p5b[0]["G"][3])
     metal("Metal3", late)
     metal("Metal3", (late[0], n5b[0]["G"][1], span(n5b, "G")[2], n5b[0]["G"][3]))
     metal("Metal3", (late[0], p5b[0]["G"][1], p5b[0]["G"][2], p5b[0]["G"][3]))
-    x = n5a[0]["S"][0] - 3200
+    x = max(span(n5a, "S")[2], span(p5a, "S")[2]) + 2000
     early = (x, n5a[0]["G"][1], x + 1200, p5a[0]["G"][3])
     metal("Metal3", early)
-    metal("Metal3", (x, n5a[0]["G"][1], span(n5a, "G")[2], n5a[0]["G"][3]))
-    metal("Metal3", (x, p5a[0]["G"][1], p5a[0]["G"][2], p5a[0]["G"][3]))
+    metal("Metal3", (n5a[0]["G"][0], n5a[0]["G"][1], x + 1200, n5a[0]["G"][3]))
+    metal("Metal3", (p5a[0]["G"][0], p5a[0]["G"][1], x + 1200, p5a[0]["G"][3]))
 
     # stage 5 series node
     x = span(n5b, "D")[2] + 2000
@@ -293,10 +304,10 @@ def draw():
     metal("Metal2", (x, n5a[0]["S"][1], x + 1200, n5b[0]["D"][3]))
 
     # stage 5 output to inverter 6
-    x = span(n5a, "S")[2] + 2000
-    metal("Metal2", (p5b[0]["D"][0], p5a[0]["D"][1], x + 1200, p5a[0]["D"][3]))
+    x = early[2] + 1200
+    metal("Metal2", (n5a[0]["D"][0], n5a[0]["D"][1], x + 1200, n5a[0]["D"][3]))
     metal("Metal3", (x, n6[0]["G"][1], x + 1200, p6[0]["G"][3]))
-    d.via(top, "Via2", x, p5a[0]["D"][1], x + 1200, p5a[0]["D"][3])
+    d.via(top, "Via2", x, n5a[0]["D"][1], x + 1200, n5a[0]["D"][3])
     metal("Metal3", (x, n6[0]["G"][1], span(n6, "G")[2], n6[0]["G"][3]))
     metal("Metal3", (x, p6[0]["G"][1], p6[0]["G"][2], p6[0]["G"][3]))
 
@@ -322,20 +333,24 @@ def draw():
     sink_bias = (sink[0]["G"][0], sink[0]["G"][1], end, sink[0]["G"][3])
     metal("Metal3", sink_bias)
 
-    # capacitors above, bottom plates on one metal5 plate at vss except c3's
+    # capacitors above: the driver's decoupling in two rows over the driver, c1 to c3 over the stack, every
+    # bottom plate on one metal5 plate at vss except c3's
     y = high_bus[3] + 3000
-    decap_top, decap_bottom = caps(d, top, DECAP, 0, y)
+    rows = (DECAP[0], (DECAP[1] + 1) // 2), (DECAP[0], DECAP[1] // 2)
+    decap_top, decap_bottom = caps(d, top, rows[0], 0, y)
+    upper_top, upper_bottom = caps(d, top, rows[1], 0, y + int(DECAP[0] * 1000) + 1200)
+    metal("TopMetal1", (decap_top[0], decap_top[1], decap_top[2], upper_top[3]))
     c1_top, c1_bottom = caps(d, top, C1, max(decap_bottom[2] + 4000, stack_x + 600), y)
     c2_top, c2_bottom = caps(d, top, C2, c1_bottom[2] + 4000, y)
     c3_top, c3_bottom = caps(d, top, C3, c2_bottom[2] + 800 + 600, y)
-    metal("Metal5", (vss[0], decap_bottom[1], c2_bottom[2], decap_bottom[3]))
+    metal("Metal5", (vss[0], decap_bottom[1], c2_bottom[2], decap_bottom[1] + 2000))
     metal("Metal5", (vss[0], vss[1], vss[2], decap_bottom[3]))
     metal("Metal5", (end - 3000, low_bus[1], end, high_bus[3] + 1500))
     metal("Metal5", (c1_bottom[0], high_bus[3] + 300, end, high_bus[3] + 1500))
-    metal("Metal5", (c1_bottom[0], high_bus[3] + 300, c2_bottom[2], decap_bottom[1]))
-    metal("TopMetal1", (supply[0], supply[1], supply[2], decap_top[1] + 2000))
+    metal("Metal5", (c1_bottom[0], high_bus[3] + 300, c2_bottom[2], decap_bottom[1] + 2000))
+    metal("TopMetal1", (supply[0], supply[1], min(supply[2], decap_top[2]), decap_top[1] + 2000))
     metal("TopMetal1", (c1_top[0], drain_top[1], c1_top[2], c1_top[1] + 2000))
-    metal("TopMetal1", (c2_top[0], c2_top[1], c3_top[2], c3_top[3]))
+    metal("TopMetal1", (c2_top[0], c2_top[1], c3_top[2], max(c2_top[3], c3_top[3])))
 
     # ports
     d.label(top, "Metal2", "VSS", *vss)

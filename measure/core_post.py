@@ -1,13 +1,18 @@
 import sys
 
 from measure.post import read, run, setting
-from measure.shaper import width_at_half
+from measure.shaper import gate_pulse
 
 
 def measure():
     t, (early, gate, ground) = read("core.dat", 3)
-    shape = width_at_half(t, gate - ground)
-    return {"width_ps": 1e12 * shape.width, "rise_ps": 1e12 * shape.rise, "fall_ps": 1e12 * shape.fall}
+    pulse = gate_pulse(t, gate - ground, setting("VDD"))
+    return {
+        "width_ps": 1e12 * pulse.width,
+        "top_v": pulse.top,
+        "rise_ps": 1e12 * pulse.rise,
+        "fall_ps": 1e12 * pulse.fall,
+    }
 
 
 if __name__ == "__main__":
