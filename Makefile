@@ -25,3 +25,25 @@ enfall: all
 # outside CI: stack width and network on the short stack bench at tt, slow, slow_hot and fast
 search:
 	$(PYTHON) -m benches.search --out build/search
+
+# review cases outside CI, each writing its own folder under build/outside
+OUTSIDE = signoff sim benches/outside.toml
+.PHONY: findings crossings no-bias leads-doubled short-enable idle-pulse
+
+findings: crossings no-bias leads-doubled short-enable idle-pulse enfall
+
+crossings: all
+	$(OUTSIDE) shaper bias sleep --corner ff_low,ff_cold,ss_passive_fast,ff_passive_slow --samples 0 --out build/outside/crossings
+
+no-bias: all
+	$(OUTSIDE) pulse --corner slow,fast --at iref=0 --out build/outside/no_bias
+	$(OUTSIDE) enfall --corner slow,fast --at delta=-30p --out build/outside/enable_after_trigger
+
+leads-doubled: all
+	$(OUTSIDE) pulse --corner tt,slow_hot --at lead=2 --out build/outside/leads_doubled
+
+short-enable: all
+	$(OUTSIDE) wakeup_glitch --corner tt,slow --out build/outside/short_enable
+
+idle-pulse: all
+	$(OUTSIDE) pulse_idle --corner fast --out build/outside/idle_pulse

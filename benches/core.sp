@@ -9,10 +9,10 @@ rvss 0 vss_bond 0.2
 lvss vss_bond vss 1n
 vvgc vgc 0 {vcas}
 
-* early rises, late falls 90 ps later, each through three kit inverter stages that taper about 4
+* early rises and late falls 90 ps later at the core, each through three kit inverter stages
 vlogic logic 0 {vdd}
-vearly early_in 0 pwl(0 0 100p 0 140p {vdd})
-vlate late_in 0 pwl(0 {vdd} 190p {vdd} 230p 0)
+vearly early_in 0 pwl(0 {vdd} 100p {vdd} 140p 0)
+vlate late_in 0 pwl(0 0 190p 0 230p {vdd})
 xe1 early_a early_in logic 0 sg13g2_inv_4
 xe2 early_b early_a logic 0 sg13g2_inv_16
 xl1 late_a late_in logic 0 sg13g2_inv_4
