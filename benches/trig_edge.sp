@@ -29,11 +29,12 @@ iref_leg ref_diode 0 10u
 xmref_diode ref_diode ref_diode ref ref sg13_lv_pmos w=8u l=2u
 xmref_out iref ref_diode ref ref sg13_lv_pmos w=8u l=2u
 
-* bias, shaper, tapers and core with the top level's wire loads
+* bias, driver supply, shaper, tapers and core with the top level's wire loads
 xbias vdd vcas vss iref bias_en vcn vcp vgc vsn tx_bias
-xshaper vdd vss trig trig_en vcn vcp early late tx_shaper
-xdriver vdd vss early late early_d late_d tx_driver
-xpa vdd vss early_d late_d vgc vsn d x out tx_pa_core
+xsupply vdd vss bias_en vdrv tx_supply
+xshaper vdrv vss trig trig_en vcn vcp early late tx_shaper
+xdriver vdrv vss early late early_d late_d tx_driver
+xpa vdrv vss early_d late_d vgc vsn d x out tx_pa_core
 cw_early early vss 6f
 cw_late late vss 6f
 cw_early_d early_d vss 15f

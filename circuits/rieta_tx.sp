@@ -9,9 +9,10 @@ xseq VDD VSS CLK RST_N EN bias_en trig_en RDY rieta_seq
 
 * analog chain
 xbias VDD VCAS VSS IREF bias_en vcn vcp vgc vsn tx_bias
-xshaper VDD VSS TRIG trig_en vcn vcp early late tx_shaper
-xdriver VDD VSS early late early_d late_d tx_driver
-xpa VDD VSS early_d late_d vgc vsn d x OUT tx_pa_core
+xsupply VDD VSS bias_en vdrv tx_supply
+xshaper vdrv VSS TRIG trig_en vcn vcp early late tx_shaper
+xdriver vdrv VSS early late early_d late_d tx_driver
+xpa vdrv VSS early_d late_d vgc vsn d x OUT tx_pa_core
 xdecap vl1d VSS vgc tx_decap
 
 * coils, from the search on the short stack bench at slow_hot and slow

@@ -12,6 +12,13 @@ xp5b gb LATE VDD VDD sg13_lv_pmos w=535u l=0.13u ng=107
 xn6 g gb VSS VSS sg13_lv_nmos w=305u l=0.13u ng=61
 xp6 g gb VDD VDD sg13_lv_pmos w=840u l=0.13u ng=168  ; strong pull-up so the gate reaches 90% of vdd at slow
 
+* switch gate held at vss in sleep
+* The driver's supply is cut in sleep, so the hold signal is an inverter of vgc supplied from d, which
+* rests at the outer vdd through l1. vgc sits above d while awake and at vss in sleep.
+xp6h hold VGC D D sg13_hv_pmos w=0.5u l=2u  ; weak, so d's swing after turn-off leaves hold low
+xn6h hold VGC VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn6k g hold VSS VSS sg13_hv_nmos w=10u l=0.45u
+
 * inverter supply decoupling, 10 x 3.76 pF
 xcd1 VDD VSS cap_cmim w=50u l=50u  ; the combiner and inverter 6 draw about 4 pC per pulse
 xcd2 VDD VSS cap_cmim w=50u l=50u
