@@ -6,10 +6,10 @@
 xn5a gb EARLY n5 VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xn5b n5 LATE VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xp5a gb EARLY VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12  ; holds gb high only while late is low after a trigger
-xp5b gb LATE VDD VDD sg13_lv_pmos w=535u l=0.13u ng=107
+xp5b gb LATE VDD VDD sg13_lv_pmos w=800u l=0.13u ng=160
 
 * inverter 6
-xn6 g gb VSS VSS sg13_lv_nmos w=305u l=0.13u ng=61
+xn6 g gb VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xp6 g gb VDD VDD sg13_lv_pmos w=840u l=0.13u ng=168  ; strong pull-up so the gate reaches 90% of vdd at slow
 
 * switch gate held at vss in sleep
