@@ -1,8 +1,8 @@
 .subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
 * edge combiner, stage 5
-* Sized for m1 at 1225 um, 1.53 times the 800 um they were first set for. The combiner and inverter 6
-* scale with m1's width, and the taper's last stage with the combiner's inputs.
+* Sized for m1 at 1225 um. The late pull-up and inverter 6's pull-down are raised above the plain scaling,
+* so the trailing edge follows the late step quickly and more of the window goes to reaching the top at slow.
 xn5a gb EARLY n5 VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xn5b n5 LATE VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xp5a gb EARLY VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12  ; holds gb high only while late is low after a trigger

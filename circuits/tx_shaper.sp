@@ -32,9 +32,9 @@ xn_wk d1 gl VSS VSS sg13_hv_nmos w=1u l=0.45u
 xr_wn d1 wn VSS rhigh w=0.5u l=2.8u b=0
 xn_wsw wn gl VSS VSS sg13_lv_nmos w=2u l=0.13u
 
-* The two weak fixed legs carry about a third of the pull-down current. The thick-oxide leg slows at low
-* supply and in the ss corner, and the rhigh leg slows in the cold, so the late edge waits longer where
-* the combiner and inverter 6 need a longer window to reach the rail.
+* The weak fixed legs bound the width when the bias is missing. The thick-oxide leg slows at low supply
+* and in the ss corner, and the rhigh leg slows in the cold, so the late edge waits longer where the
+* combiner and inverter 6 need a longer window to reach the rail.
 
 * late path, extra inverter and output
 xn_l2 d2 d1 VSS VSS sg13_lv_nmos w=1u l=0.13u
