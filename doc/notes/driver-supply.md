@@ -1,0 +1,73 @@
+# Driver supply and switch gate width
+
+## Design
+
+The shaper, both tapers, the edge combiner and inverter 6 run from their own supply, vdrv. It is made in tx_supply by a thick-oxide PMOS header from VDD (8 x 100 um, L 0.45 um) whose gate is bias_en inverted, and it is decoupled by 30 MIM units of 3.76 pF, which together with the 37.6 pF inside tx_pa_core give about 150 pF. The switch stack and L1 stay on VDD, so the sag caused by L1's current no longer reaches the trailing edge of the gate pulse. In sleep the header is open and the driver draws only the header's leakage.
+
+With the driver's supply cut, inverter 6 cannot hold the switch gate. A thick-oxide NMOS from g to VSS does it, gated by an inverter of vgc that is supplied from D. D rests at the outer VDD through L1 in sleep and while awake, and vgc is at VSS in sleep and above D while awake, so the hold is released only while the bias is up. No port was added to tx_pa_core.
+
+Measured in the shaper bench on the schematic:
+
+| corner | VDD minimum during the pulse | vdrv minimum during the pulse |
+|---|---|---|
+| tt | 0.918 V | 1.125 V |
+| slow | 0.920 V | 1.030 V |
+| slow_hot | 0.938 V | 1.030 V |
+| fast | 1.049 V | 1.224 V |
+
+The droop of vdrv (50 to 96 mV) is about twice the estimate from 5 pC on 150 pF, and its cause was not traced.
+
+## Retune
+
+With vdrv alone the gate still failed at the slow corners (`signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0 --schematic`): tt 102.4 ps, slow top 0.837 V, slow_hot top 0.967 V, fast 81.5 ps. The trailing edge lagged the leading one by about 30 ps at tt, which widened the pulse without helping the top. The combiner's late PMOS was raised from 535 to 800 um and inverter 6's NMOS from 305 to 460 um, and the last two taper stages from 28/64 and 90/200 um to 40/92 and 140/310 um, which cut that lag to about 12 ps. The window was then widened at every corner by a smaller starve device (8.2 to 7.6 um), and the thick-oxide weak leg was halved (2 to 1 um) because it made the window at fast too short against slow_hot.
+
+| corner | width | top | width, 5 ns TRIG edges |
+|---|---|---|---|
+| tt | 98.9 ps | 1.213 V | 98.3 ps |
+| slow | 91.2 ps | 1.003 V | 90.9 ps |
+| slow_hot | 89.1 ps | 0.983 V | 88.8 ps |
+| fast | 79.6 ps | 1.300 V | 79.2 ps |
+
+The gate's excursion after TRIG falls stayed below 0.002 of VDD. The tops at slow and slow_hot are 31 and 11 mV above the 90% limit, so the slow corners have little margin for mismatch.
+
+The planted late-taper fault, applied to the tt run's netlist and run by hand, gave 469 ps, so the width row still catches it.
+
+## Sleep
+
+`signoff sim signoff/rieta.toml sleep --corner fast --schematic -j 1` gave 0.827 uA (0.778 uA from VDD), against 5.30 uA before the header.
+
+## Unmet: energy
+
+The energy row was run with `signoff sim signoff/rieta.toml energy --corner tt --schematic -j 1`.
+
+| attempt | change | total | through L1 | rest of VDD |
+|---|---|---|---|---|
+| 1 | header and vdrv only, 102 ps at tt | 41.07 pJ | 22.46 pJ | 15.51 pJ |
+| 2 | retuned driver, 98.9 ps at tt | 43.25 pJ | 21.91 pJ | 18.24 pJ |
+
+Both miss the specification's 40 pJ. The larger combiner, inverter 6 and taper stages added about 2.7 pJ to the rest of VDD. The width at tt is the main lever on the energy through L1, but the window at fast is about 20 ps shorter than at tt, so narrowing tt towards 90 ps drops fast below 75 ps. A flatter window over the corners (the starve component that scales with VDD in tx_bias) is needed before the width at tt and the driver's size can come down together.
+
+## Unmet: width with no bias current
+
+The shaper bench was copied with the reference leg at zero and run at each corner.
+
+| corner | width | top |
+|---|---|---|
+| tt | 177.8 ps | 1.208 V |
+| slow | 262.9 ps | 1.113 V |
+| slow_hot | 232.5 ps | 1.099 V |
+| fast | 122.5 ps | 1.300 V |
+
+The slow corners exceed the 200 ps bound, as they did in the first round (287 and 258 ps).
+
+## Unmet: width under mismatch
+
+`signoff sim signoff/rieta.toml shaper --corner tt --samples 30 --schematic -j 1` gave the following before it was stopped. The 1.32 V, 85 C set did not finish.
+
+| condition | samples | without a width | width range | sigma | outside 75 to 105 ps |
+|---|---|---|---|---|---|
+| 1.08 V, -40 C | 30 | 0 | 73.3 to 107.5 ps | 9.2 ps | 4 |
+| 1.08 V, 85 C | 29 | 6 (top 0.933 to 0.971 V) | 77.0 to 103.8 ps | 7.1 ps | 0 |
+| 1.32 V, -40 C | 30 | 0 | 91.7 to 109.6 ps | 4.1 ps | 2 |
+
+The sigma at 1.08 V is about three times the mismatch share of the width budget, and the tops at 85 C lack margin. Both come from the shaper's starved stage and weak legs, which were not resized for matching here.
