@@ -62,12 +62,13 @@ The slow corners exceed the 200 ps bound, as they did in the first round (287 an
 
 ## Unmet: width under mismatch
 
-`signoff sim signoff/rieta.toml shaper --corner tt --samples 30 --schematic -j 1` gave the following before it was stopped. The 1.32 V, 85 C set did not finish.
+`signoff sim signoff/rieta.toml shaper --corner tt --samples 30 --schematic -j 1` gave the following. Of the 120 samples, 107 are within 75 to 105 ps.
 
-| condition | samples | without a width | width range | sigma | outside 75 to 105 ps |
-|---|---|---|---|---|---|
-| 1.08 V, -40 C | 30 | 0 | 73.3 to 107.5 ps | 9.2 ps | 4 |
-| 1.08 V, 85 C | 29 | 6 (top 0.933 to 0.971 V) | 77.0 to 103.8 ps | 7.1 ps | 0 |
-| 1.32 V, -40 C | 30 | 0 | 91.7 to 109.6 ps | 4.1 ps | 2 |
+| condition | without a width | width range | sigma | outside 75 to 105 ps |
+|---|---|---|---|---|
+| 1.08 V, -40 C | 0 | 73.3 to 107.5 ps | 9.2 ps | 4 |
+| 1.08 V, 85 C | 6 (top 0.933 to 0.971 V) | 77.0 to 103.8 ps | 7.0 ps | 0 |
+| 1.32 V, -40 C | 0 | 91.7 to 109.6 ps | 4.1 ps | 2 |
+| 1.32 V, 85 C | 0 | 88.4 to 107.8 ps | 4.7 ps | 1 |
 
 The sigma at 1.08 V is about three times the mismatch share of the width budget, and the tops at 85 C lack margin. Both come from the shaper's starved stage and weak legs, which were not resized for matching here.
