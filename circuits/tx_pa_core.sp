@@ -1,16 +1,23 @@
 .subckt tx_pa_core VDD VSS EARLY LATE VGC VSN D X OUT
 
 * edge combiner, stage 5
-* Sized for m1 at 1225 um, 1.53 times the 800 um they were first set for. The combiner and inverter 6
-* scale with m1's width, and the taper's last stage with the combiner's inputs.
+* Sized for m1 at 1225 um. The late pull-up and inverter 6's pull-down are raised above the plain scaling,
+* so the trailing edge follows the late step quickly and more of the window goes to reaching the top at slow.
 xn5a gb EARLY n5 VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xn5b n5 LATE VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xp5a gb EARLY VDD VDD sg13_lv_pmos w=60u l=0.13u ng=12  ; holds gb high only while late is low after a trigger
-xp5b gb LATE VDD VDD sg13_lv_pmos w=535u l=0.13u ng=107
+xp5b gb LATE VDD VDD sg13_lv_pmos w=800u l=0.13u ng=160
 
 * inverter 6
-xn6 g gb VSS VSS sg13_lv_nmos w=305u l=0.13u ng=61
+xn6 g gb VSS VSS sg13_lv_nmos w=460u l=0.13u ng=92
 xp6 g gb VDD VDD sg13_lv_pmos w=840u l=0.13u ng=168  ; strong pull-up so the gate reaches 90% of vdd at slow
+
+* switch gate held at vss in sleep
+* The driver's supply is cut in sleep, so the hold signal is an inverter of vgc supplied from d, which
+* rests at the outer vdd through l1. vgc sits above d while awake and at vss in sleep.
+xp6h hold VGC D D sg13_hv_pmos w=0.5u l=2u  ; weak, so d's swing after turn-off leaves hold low
+xn6h hold VGC VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn6k g hold VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * inverter supply decoupling, 10 x 3.76 pF
 xcd1 VDD VSS cap_cmim w=50u l=50u  ; the combiner and inverter 6 draw about 4 pC per pulse
