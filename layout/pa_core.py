@@ -16,11 +16,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 M1 = (94.23, 0.13, 38, 13)
 M2 = (147.0, 0.45, 29, 25)
 SINK = (7.0, 1.0, 7, 1)
+HOLD = (10.0, 0.45, 10, 1)
+HOLD_N = (1.0, 0.45, 1, 1)
+HOLD_P = (0.5, 2.0, 1, 1)
 N5A = (460.0, 0.13, 92, 1)
 N5B = (460.0, 0.13, 92, 1)
 P5A = (60.0, 0.13, 12, 1)
-P5B = (535.0, 0.13, 107, 1)
-N6 = (305.0, 0.13, 61, 1)
+P5B = (800.0, 0.13, 160, 1)
+N6 = (460.0, 0.13, 92, 1)
 P6 = (840.0, 0.13, 168, 1)
 
 # capacitor units: (side um, count)
@@ -165,7 +168,8 @@ class Block:
             width = f"{tap_width / 1000:.1f}u"
             if device.startswith("pmos"):
                 d.place(cell, d.pcell("ntap1", w=width, l="1u"), low, TAP[0])
-                d.box(cell, "NWell", low - 400, TAP[0] - 400, high + 400, height + 310)
+                margin = 700 if device.endswith("HV") else 400
+                d.box(cell, "NWell", low - margin, TAP[0] - margin, high + margin, height + 310)
             else:
                 d.place(cell, d.pcell("ptap1", w=width, l="1u"), low, TAP[0])
             self.local["B"] = (low + 80, TAP[0] + 80, low + tap_width - 80, TAP[1] - 80)
@@ -332,6 +336,38 @@ def draw():
     d.via(top, "Via3", stack_end + 2800, cascode_up[1], stack_end + 4000, cascode_up[3])
     sink_bias = (sink[0]["G"][0], sink[0]["G"][1], end, sink[0]["G"][3])
     metal("Metal3", sink_bias)
+
+    # sleep hold of the switch gate beyond the sink: the pull-down, and the inverter of vgc supplied from d
+    hold = row(d, top, "nmosHV", HOLD, end + 4000, 0)
+    hold_n = row(d, top, "nmosHV", HOLD_N, span(hold, "S")[2] + 6000, 0)
+    hold_end = span(hold_n, "S")[2] + 1500
+    d.stack(top, "Metal2", "Metal4", end, low_bus[1], hold_end, low_bus[3])
+    metal("Metal1", (end, tap_bar[1], hold_end, tap_bar[3]))
+    metal("Metal3", (span(m1_low, "G")[2], m1_low[0]["G"][1], hold[0]["D"][2], m1_low[0]["G"][3]))
+    d.via(top, "Via2", hold[0]["D"][0], m1_low[0]["G"][1], hold[0]["D"][2], m1_low[0]["G"][3])
+    x = span(hold, "S")[2] + 2000
+    metal("Metal3", (hold[0]["G"][0], hold[0]["G"][1], x + 1200, hold[0]["G"][3]))
+    metal("Metal2", (x, hold[0]["G"][1], x + 1200, hold_n[0]["D"][3]))
+    metal("Metal2", (x, hold_n[0]["D"][1], hold_n[0]["D"][2], hold_n[0]["D"][3]))
+    d.via(top, "Via2", x, hold[0]["G"][1], x + 1200, hold[0]["G"][3])
+    hold_p = row(d, top, "pmosHV", HOLD_P, hold_end + 3000, drain[1] + 500 + BUS)
+    metal("Metal2", (stack_end, drain[1], span(hold_p, "S")[2], drain[3]))
+
+    # vgc to the hold inverter's gates, and its output down to the pull-down
+    x = span(hold_p, "S")[2] + 2000
+    v = (x, hold_n[0]["G"][1], x + 1200, hold_p[0]["G"][3])
+    metal("Metal4", v)
+    metal("Metal3", (hold_n[0]["G"][0], hold_n[0]["G"][1], v[2], hold_n[0]["G"][3]))
+    metal("Metal3", (hold_p[0]["G"][0], hold_p[0]["G"][1], v[2], hold_p[0]["G"][3]))
+    metal("Metal3", (cascode_low[2], cascode_low[1], v[2], cascode_low[3]))
+    for rect in (hold_n[0]["G"], hold_p[0]["G"], cascode_low):
+        d.via(top, "Via3", v[0], rect[1], v[2], rect[3])
+    x = v[2] + 2000
+    metal("Metal2", (hold_n[0]["D"][0], hold_n[0]["D"][1], x + 1200, hold_n[0]["D"][3]))
+    metal("Metal2", (hold_p[0]["D"][0], hold_p[0]["D"][1], x + 1200, hold_p[0]["D"][3]))
+    d.stack(top, "Metal2", "Metal4", x, hold_n[0]["D"][1], x + 1200, hold_n[0]["D"][3])
+    d.stack(top, "Metal2", "Metal4", x, hold_p[0]["D"][1], x + 1200, hold_p[0]["D"][3])
+    metal("Metal4", (x, hold_n[0]["D"][1], x + 1200, hold_p[0]["D"][3]))
 
     # capacitors above: the driver's decoupling in two rows over the driver, c1 to c3 over the stack, every
     # bottom plate on one metal5 plate at vss except c3's
