@@ -38,7 +38,7 @@ xp_lc lc lb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
 * wake-up boost window
 * dly rises through the resistor and is cleared at once in sleep, so a short sleep still gives a whole window.
-xr_dly en dly VSS rhigh w=0.5u l=75u b=0
+xr_dly en dly VSS rhigh w=0.5u l=45u b=0
 xc_dly dly VSS cap_cmim w=14u l=14u
 xn_dclr dly enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 xn_dlyb dlyb dly VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -53,32 +53,32 @@ xp_boost boost boostb VDD VDD sg13_hv_pmos w=4u l=0.45u
 * boost level shifter and buffer
 xn_sa sa boost VSS VSS sg13_hv_nmos w=4u l=0.45u
 xn_sb sb boostb VSS VSS sg13_hv_nmos w=4u l=0.45u
-xp_sa sa sb VCAS VCAS sg13_hv_pmos w=0.5u l=1u
-xp_sb sb sa VCAS VCAS sg13_hv_pmos w=0.5u l=1u
+xp_sa sa sb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_sb sb sa VCAS VCAS sg13_hv_pmos w=1u l=0.45u  ; full width and length, the 0.5 um by 1 um loads held the switch off 4 ns longer at slow
 xn_pu pug sb VSS VSS sg13_hv_nmos w=4u l=0.45u
 xp_pu pug sb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
 * vcas reference current
-xn_pb pbm VCN VSS VSS sg13_lv_nmos w=0.3u l=6u
+xn_pb pbm VSN VSS VSS sg13_hv_nmos w=1u l=4u  ; a quarter of the sink bias, so the replica and the sink keep one current density
 xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; thick-oxide cascode keeps vcas off the thin-oxide mirror and cuts the leg in sleep
 xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
 * replica of m2 with the follower's level shift in its drain
 xp_r rep pb VCAS VCAS sg13_hv_pmos w=1u l=2u
-xp_vp rep vp vp VCAS sg13_hv_pmos w=10u l=0.45u ng=2
+xp_vp rep vp vp VCAS sg13_hv_pmos w=20u l=0.45u ng=4
 * the replica is cut at its drain in sleep with rep and vp held at vcas, so it settles from above at wake-up
 xn_rc vp lb rd VSS sg13_hv_nmos w=2u l=0.45u
 xp_rc vp lc rd VCAS sg13_hv_pmos w=2u l=0.45u
-xn_r rd rep rmid VSS sg13_hv_nmos w=120u l=0.45u ng=24  ; 5 um fingers as in m2, 0.5 uA against 10 uA in 2400 um
-xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=0.5u l=1u  ; this stack sets the middle node's rest point
+xn_r rd rep rmid VSS sg13_hv_nmos w=120u l=0.45u ng=24  ; 5 um fingers as in m2, 0.3 uA against 9 uA in 3675 um
+xn_rm1 rmid rmid rm2 VSS sg13_hv_nmos w=1u l=1u  ; this stack sets the middle node's rest point
 xn_rm2 rm2 rm2 VSS VSS sg13_lv_nmos w=0.7u l=2u
 xn_rmc rmid lc VSS VSS sg13_hv_nmos w=1u l=0.45u
-xp_rs rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+xp_reps rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 xp_vps vp lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
 * follower onto vgc
-xp_q VGC pb VCAS VCAS sg13_hv_pmos w=5u l=2u  ; 3 uA at the level shift's current density
+xp_q VGC pb VCAS VCAS sg13_hv_pmos w=10u l=2u  ; 2.4 uA, ten times the replica
 xp_f VSS vp VGC VCAS sg13_hv_pmos w=60u l=0.45u ng=12
 
 * boost pull-up
@@ -88,14 +88,14 @@ xp_up1 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up2 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up3 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up4 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
-xr_up up VGC VSS rppd w=20u l=13.8u b=0  ; 180 ohm, with 75 pF about 15 ns
+xr_up up VGC VSS rppd w=20u l=10u b=0  ; 130 ohm, with 90 pF about 14 ns
 
 * cascode gate held at vss in sleep
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * sink bias
-xp_sn snp VCP VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+xp_sn snp VCP VDD VDD sg13_lv_pmos w=1.8u l=0.5u
 xp_snc VSN enb snp VDD sg13_hv_pmos w=1u l=0.45u
-xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u  ; about 1.3 uA, mirrored 7 to 1 into the 10 uA sink
+xn_sn VSN VSN VSS VSS sg13_hv_nmos w=1u l=1u  ; about 1.3 uA, mirrored 7 to 1 into the 9 uA sink
 xn_snc VSN enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends tx_bias
