@@ -88,7 +88,7 @@ xp_up1 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up2 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up3 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up4 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
-xr_up up VGC VSS rppd w=20u l=10u b=0  ; 130 ohm, with 90 pF about 14 ns
+xr_up up VGC VSS rppd w=20u l=8.4u b=0  ; 110 ohm, with 110 pF about 14 ns
 
 * cascode gate held at vss in sleep
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u

@@ -31,8 +31,8 @@ xmv14 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 xmv15 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
 
 * cascode gate
-* the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, so 7.5 pF for
-* the 3675 um cascode), so it grows with m2's width; 90 pF here
+* the total must stay at least 12 times m2's gate capacitance (7.5 pF for 3675 um at l 0.45 um); 110 pF here holds
+* the dip under m1's turn-on near 0.05 v at fast
 
 * rf part on the cascode gate strap, 7 mim units
 xcg0 VGC VSS cap_cmim w=50u l=50u
@@ -43,12 +43,127 @@ xcg4 VGC VSS cap_cmim w=50u l=50u
 xcg5 VGC VSS cap_cmim w=50u l=50u
 xcg6 VGC VSS cap_cmim w=50u l=50u
 
-* bulk charge on the cascode gate, 7 x 9.1 pF
-xmg0 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195  ; gate at most vcas, below the thick oxide's 3.3 v
-xmg1 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
-xmg2 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
-xmg3 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
-xmg4 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
-xmg5 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
-xmg6 VSS VGC VSS VSS sg13_hv_nmos w=1950u l=1u ng=195
+* bulk charge on the cascode gate, 120 x 0.7 pF
+* the model puts 35 ohm of gate resistance in every instance, so the bulk is split into 150 um instances
+* that charge in about 25 ps. seven 1950 um instances reached only a third of their charge within the pulse.
+xmg0 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15  ; gate at most vcas, below the thick oxide's 3.3 v
+xmg1 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg2 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg3 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg4 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg5 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg6 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg7 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg8 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg9 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg10 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg11 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg12 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg13 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg14 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg15 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg16 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg17 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg18 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg19 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg20 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg21 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg22 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg23 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg24 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg25 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg26 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg27 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg28 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg29 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg30 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg31 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg32 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg33 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg34 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg35 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg36 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg37 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg38 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg39 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg40 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg41 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg42 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg43 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg44 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg45 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg46 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg47 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg48 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg49 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg50 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg51 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg52 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg53 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg54 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg55 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg56 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg57 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg58 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg59 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg60 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg61 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg62 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg63 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg64 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg65 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg66 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg67 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg68 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg69 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg70 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg71 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg72 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg73 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg74 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg75 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg76 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg77 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg78 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg79 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg80 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg81 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg82 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg83 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg84 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg85 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg86 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg87 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg88 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg89 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg90 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg91 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg92 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg93 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg94 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg95 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg96 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg97 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg98 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg99 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg100 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg101 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg102 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg103 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg104 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg105 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg106 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg107 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg108 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg109 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg110 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg111 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg112 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg113 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg114 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg115 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg116 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg117 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg118 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
+xmg119 VSS VGC VSS VSS sg13_hv_nmos w=150u l=1u ng=15
 .ends tx_decap
