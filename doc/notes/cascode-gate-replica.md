@@ -2,24 +2,27 @@
 
 ## Design
 
-The cascode gate (vgc) is set by a thick-oxide replica of M2 in tx_bias. The replica is a 120 um sg13_hv_nmos at L 0.45 um in 5 um fingers, as M2, and carries about 0.5 uA from VCAS (0.6 uA at fast), which is the density of the 10 uA middle-node sink in M2's 2400 um. Its source sits on a stack of one thick-oxide and one thin-oxide diode that stands for the middle node's rest point, and its drain holds the level-shift diode of the follower (10 um sg13_hv_pmos). The replica's gate node (rep) is therefore the gate voltage that M2 needs for the sink current with its source at the rest point, and the follower's gate node (vp) lies one PMOS gate-source voltage below it without loading it.
+The cascode gate (vgc) is set by a thick-oxide replica of M2 in tx_bias. The replica is a 120 um sg13_hv_nmos at L 0.45 um in 5 um fingers, as M2. Its source sits on a stack of one thick-oxide and one thin-oxide diode that stands for the middle node's rest point, and its drain holds the level-shift diode of the follower (20 um sg13_hv_pmos). The replica's gate node (rep) is therefore the gate voltage that M2 needs at the replica's current density with its source at the rest point, and the follower's gate node (vp) lies one PMOS gate-source voltage below it without loading it.
 
-A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources about 3 uA at fast into vgc at the same current density, so vgc rests at rep. Where the replica asks for more than VCAS, its own current source saturates and vgc sits at VCAS. The sink in tx_pa_core is a 7 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed by a copy of vcp. It draws 9.7 uA at typical, read as the load's VDD current awake minus asleep in the bias bench.
+The middle-node sink in tx_pa_core is a 7 um thick-oxide device at L 1 um whose gate (vsn) is a diode fed from vcp. It carries 8 to 9.3 uA over the four corners, about 2.5 nA per um of M2's 3675 um. The replica's current is taken from the same diode (a 1 um by 4 um thick-oxide device on vsn, mirrored from VCAS), so it carries about 0.3 uA and runs at nearly the sink's density at every corner. A 60 um sg13_hv_pmos source follower (gate vp, drain VSS) sinks from vgc, and a PMOS mirror from VCAS sources ten times the replica's current into vgc, so vgc rests close to rep. Where the replica asks for more than VCAS (slow), its own current source saturates and vgc sits at VCAS.
 
-At wake-up a 200 um sg13_hv_pmos switch pulls vgc toward VCAS through a 180 ohm rppd resistor for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim and is cleared at once in sleep. The window lasts 30 ns at fast, 59 ns at typical and 136 ns at slow, where the thick-oxide gates switch late. With vgc's 75 pF the pull-up is an RC step of about 15 ns, so the short window at fast ends near the replica's value and the long one at slow reaches VCAS. The follower then takes vgc to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
+At wake-up a 200 um sg13_hv_pmos switch pulls vgc toward VCAS through a 110 ohm rppd resistor for the boost window, which is set by an rhigh resistor and a 0.3 pF cap_cmim and is cleared at once in sleep. The window lasts 22 ns at fast, 40 ns at typical, 58 ns at slow_hot and 88 ns at slow. With vgc's 110 pF the pull-up is an RC step of about 14 ns, so the short window at fast ends near the replica's value and the long one at slow reaches VCAS. The follower then takes vgc to rep. In sleep vgc is held at VSS through the level shifter and a thick-oxide switch, the replica is cut at its drain with rep and vp held at VCAS, and its middle node is held at VSS.
 
 | figure (bias bench, schematic) | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| vgc settled (V) | 1.713 | 1.707 | 1.649 | 1.545 |
-| vgc 50 ns after bias_en, off settled (%) | 1.0 | 7.9 | 7.2 | 8.7 |
-| vgc 150 ns after bias_en, off settled (%) | 0.9 | 0.2 | 1.3 | 4.2 |
-| middle node at rest (V) | 1.041 | 0.937 | 0.983 | 0.999 |
-| VCAS current awake (uA) | 2.71 | 0.51 | 1.69 | 4.28 |
-| VCAS current asleep (nA) | 0.01 | 0.0001 | 0.0002 | 3.9 |
+| vgc settled (V) | 1.629 | 1.694 | 1.613 | 1.420 |
+| vgc 50 ns after bias_en, off settled (%) | 0.4 | 8.5 | 6.6 | 0.7 |
+| vgc 150 ns after bias_en, off settled (%) | 0.4 | 0.1 | 0.6 | 0.1 |
+| middle node at rest (V) | 0.984 | 0.922 | 0.963 | 0.917 |
+| IREF pin minus vcn (V) | 0.015 | 0.067 | 0.046 | 0.011 |
+| VDD current awake, whole tx_bias (uA) | 5.9 | 5.1 | 4.7 | 7.0 |
+| VCAS current awake (uA) | 2.94 | 0.65 | 2.64 | 3.75 |
+| VDD current asleep (nA) | 0.4 | 0.3 | 0.7 | 2.1 |
+| VCAS current asleep (nA) | 0.1 | 0.2 | 0.6 | 5.6 |
 
-Outside the mirror section, tx_bias draws 1.3 uA at typical and 1.9 uA at fast from VDD while awake and 0.3 nA at fast asleep. These figures are the whole block's current minus that of a copy which keeps only the enable chain and the mirror section, run in the same bench.
+The figures come from `signoff sim signoff/rieta.toml bias --corner tt,slow,slow_hot,fast --samples 0 --schematic`.
 
-## Problems met
+## Problems met in the first cut
 
 A thick-oxide NMOS follower cannot source vgc. With its gate and drain at VCAS it reached only 1.09 V into 100 uA at the fast corner, against a replica value of 1.55 V (DC run of the device alone). The pull-up is therefore the timed PMOS switch, and only the pull-down is a follower.
 
@@ -44,6 +47,6 @@ With the switch straight to VCAS, vgc reached VCAS in the window at every corner
 
 The first and third load vp, whose only source is the 0.5 uA replica, so the replica settles more slowly than vgc. The second couples vgc's rise into vp through the follower's well.
 
-A narrower switch alone trades the corners against each other: at 60 um vgc was 4.7% off at fast and 19.9% at slow_hot after 50 ns, and at 70 um 10.1% and 12.9%. The 180 ohm resistor in series with the 200 um switch gives the figures in the table above, because the boost window is four to five times longer at slow than at fast.
+A narrower switch alone trades the corners against each other: at 60 um vgc was 4.7% off at fast and 19.9% at slow_hot after 50 ns, and at 70 um 10.1% and 12.9%. With 75 pF the 180 ohm resistor in series with the 200 um switch brought both under 10% (8.7% at fast and 7.9% at slow after 50 ns), because the boost window is four to five times longer at slow than at fast.
 
-vgc at slow_hot rests 0.06 V below VCAS, because the diode stack gives almost the same rest point at ss and 85 C as at ff and 85 C. That costs M2 some overdrive at slow_hot.
+vgc at slow_hot rests below VCAS, because the diode stack gives almost the same rest point at ss and 85 C as at ff and 85 C. That costs M2 some overdrive at slow_hot.
