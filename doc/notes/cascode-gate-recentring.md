@@ -46,6 +46,12 @@ The dip comes from the kit model's fixed 35 ohm gate resistance in every thick-o
 
 At fast the pulse bench gives 1.014 V for M1's peak and 0.047 V for vgc's dip. The peak is the resting middle node (0.916 V) plus 0.098 V from the switch gate's rising edge, which couples through M1's gate-drain capacitance before M1 conducts. Before the fix the same split was 1.069 V plus 0.095 V, so the edge's share does not depend on the rest point. Vpp at fast was 2.197 V before, 1.962 V with the lower vgc alone and 2.124 V once the bulk capacitance was split.
 
+At slow_hot (`signoff sim signoff/rieta.toml pulse --corner slow_hot --samples 0 --schematic`) the dip fell from 0.096 V to 0.038 V, the middle node at rest from 1.063 V to 0.960 V and M1's peak from 1.155 V to 1.052 V, and Vpp rose from 1.347 V to 1.382 V, although vgc rests 0.05 V lower.
+
+## Wake-up at slow
+
+The wake-up bench at slow (`signoff sim signoff/rieta.toml wakeup --corner slow --samples 0 --schematic`) gives 186.0 ns before and after the fix, against a 180 ns target. The pulse fired at release, 116.6 ns after EN, swings 0.673 V against 0.810 V for the next pulse (0.668 V against 0.766 V before the fix), so only the second pulse counts as settled. vgc is within 0.3% of its settled value 100 ns after bias_en at slow in the bias bench, and the first pulse is the same with either bias, so the short first pulse does not come from the cascode gate.
+
 ## vgc at VCAS at slow_hot
 
 vgc rests at 1.613 V at slow_hot, 0.10 V under VCAS, and 0.05 V lower than before the fix. The replica's rest point moves almost equally at tt and slow_hot (1.629 V and 1.613 V), so a stack that lifts slow_hot by 0.1 V lifts tt by the same amount, and tt's middle node would rest near 1.08 V, above its 1.05 V row. The middle node at slow_hot itself would also rest near 1.06 V with vgc at 1.71 V and the 8 uA sink.
