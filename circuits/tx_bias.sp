@@ -60,7 +60,7 @@ xp_pu pug sb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
 * vcas reference current
 xn_pb pbm VSN VSS VSS sg13_hv_nmos w=1u l=4u  ; a quarter of the sink bias, so the replica and the sink keep one current density
-xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; thick-oxide cascode keeps vcas off the thin-oxide mirror and cuts the leg in sleep
+xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; cuts the leg in sleep
 xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
