@@ -54,7 +54,7 @@ xp_boost boost boostb VDD VDD sg13_hv_pmos w=4u l=0.45u
 xn_sa sa boost VSS VSS sg13_hv_nmos w=4u l=0.45u
 xn_sb sb boostb VSS VSS sg13_hv_nmos w=4u l=0.45u
 xp_sa sa sb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
-xp_sb sb sa VCAS VCAS sg13_hv_pmos w=1u l=0.45u  ; full width and length, the 0.5 um by 1 um loads held the switch off 4 ns longer at slow
+xp_sb sb sa VCAS VCAS sg13_hv_pmos w=1u l=0.45u  ; 0.5 um by 1 um loads held the switch off 4 ns longer at slow
 xn_pu pug sb VSS VSS sg13_hv_nmos w=4u l=0.45u
 xp_pu pug sb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
