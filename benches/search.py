@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from benches.stack import DESIGN
+
 CORNERS = ("tt", "slow", "slow_hot", "fast")
 VPP_CORNERS = ("slow_hot", "slow")
 INBAND_MIN_PCT = 77.0
@@ -22,16 +24,15 @@ LIMITS = {"w1": (400, 2400), "l1": (0.08, 0.6), "c1": (60, 2000), "l2": (0.1, 1.
           "c2": (60, 1200), "c3": (150, 2500), "l3": (0.5, 6.0)}
 ROUNDS = 4
 MAX_CANDIDATES = 64
-
-# first cut of the network, with M1 at 8 x 100 um
-START = {"w1": 800.0, "l1": 0.19, "c1": 200.0, "l2": 0.33, "c2": 200.0, "c3": 600.0, "l3": 3.0}
+# an excess of 1 pJ at tt outweighs any gain in Vpp that it could buy
+ENERGY_PENALTY_V_PER_PJ = 0.5
 
 LINE = re.compile(r"^stack (\w+)[^:]*: (.*)$", re.M)
 
 
 def run_candidate(design, folder, config):
     command = ["signoff", "sim", config, "stack", "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", "2", "--out", str(folder)]
+               "-j", "2", "--schematic", "--out", str(folder)]
     for name, value in design.items():
         command += ["--at", f"{name}={value:.5g}"]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -55,7 +56,7 @@ def score(figures):
     energy = figures["tt"]["e_l1_pj"]
     vds_lv = max(lv_peak(figures[corner]) for corner in CORNERS)
     vds_hv = max(figures[corner]["vds_hv_max_v"] for corner in CORNERS)
-    penalty = (0.05 * max(0.0, INBAND_MIN_PCT - inband) + 0.2 * max(0.0, energy - ENERGY_MAX_PJ)
+    penalty = (0.05 * max(0.0, INBAND_MIN_PCT - inband) + ENERGY_PENALTY_V_PER_PJ * max(0.0, energy - ENERGY_MAX_PJ)
                + 2.0 * max(0.0, vds_lv - VDS_LV_MAX_V) + 2.0 * max(0.0, vds_hv - VDS_HV_MAX_V))
     return vpp - penalty
 
@@ -67,7 +68,8 @@ def summary(design, figures):
     vds_lv = max(lv_peak(figures[corner]) for corner in CORNERS)
     vds_hv = max(figures[corner]["vds_hv_max_v"] for corner in CORNERS)
     return (f"{values} | vpp {vpp} | inband_min={inband:.1f} e_tt={figures['tt']['e_l1_pj']:.2f} "
-            f"share_tt={figures['tt']['share_pct']:.1f} vds_lv={vds_lv:.3f} vds_hv={vds_hv:.3f}")
+            f"share_tt={figures['tt']['share_pct']:.1f} vds_lv={vds_lv:.3f} vds_hv={vds_hv:.3f} "
+            f"sag_slow_hot={figures['slow_hot']['vdd_sag_v']:.3f}")
 
 
 def clamp(name, value):
@@ -85,7 +87,7 @@ def moved(design, name, factor):
     return trial
 
 
-def search(start, folder, config):
+def search(start, folder, config, held):
     count = 0
 
     def evaluate(design):
@@ -98,7 +100,9 @@ def search(start, folder, config):
 
     best = dict(start)
     best_score, best_figures = evaluate(best)
-    steps = dict(FIRST_STEP)
+    steps = {name: step for name, step in FIRST_STEP.items() if name not in held}
+    if "w1" in held:
+        steps.pop("level", None)
     for _ in range(ROUNDS):
         for name in steps:
             for direction in (1, -1):
@@ -120,9 +124,13 @@ def main():
     parser.add_argument("--config", default="signoff/rieta.toml")
     parser.add_argument("--out", default="build/search")
     parser.add_argument("--start", nargs="*", default=[], metavar="NAME=VALUE")
+    parser.add_argument("--hold", nargs="*", default=[], metavar="NAME", help="values left as they start")
     arguments = parser.parse_args()
 
-    start = dict(START)
+    start = dict(DESIGN)
+    unknown = [name for name in arguments.hold if name not in start]
+    if unknown:
+        parser.error(f"unknown design values {unknown}")
     for item in arguments.start:
         name, _, value = item.partition("=")
         if name not in start:
@@ -131,7 +139,7 @@ def main():
 
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    best, figures, count = search(start, folder, arguments.config)
+    best, figures, count = search(start, folder, arguments.config, set(arguments.hold))
     print(f"best after {count} candidates: {summary(best, figures)}")
     for corner in CORNERS:
         fields = ", ".join(f"{name}={value:.4g}" for name, value in figures[corner].items())

@@ -10,7 +10,7 @@ from measure.stack import stack_figures
 from measure.waveform import read_wrdata
 
 # design values: M1 width in um, coils in nH, capacitors in fF
-DESIGN = {"w1": 1225.0, "l1": 0.102, "c1": 143.2, "l2": 0.271, "c2": 552.0, "c3": 706.9, "l3": 1.6}
+DESIGN = {"w1": 1225.0, "l1": 0.2098, "c1": 60.0, "l2": 0.5576, "c2": 235.6, "c3": 706.9, "l3": 3.71}
 
 M2_RATIO = 3.0
 M1_PIECE_UM = 100.0
@@ -34,6 +34,9 @@ START_PS = 100.0
 EDGE_PS = 30.0
 STOP_PS = 1500.0
 VGC_DECAP_UNITS = 11
+
+# drain wiring of the drawn core from its extraction (to vgc, mid and VSS), absent from the schematic
+DRAIN_WIRING_FF = {"vgc": 180.0, "mid": 170.0, "0": 40.0}
 
 
 def design_from_environment():
@@ -146,6 +149,9 @@ def stack_deck(env, design, corner, width):
         "",
         *gate_drive_lines(design, width, vdd),
         *stack_lines(design),
+        "",
+        "* drain wiring, estimated",
+        *[f"cwire_{node if node != '0' else 'vss'} d {node} {value:g}f" for node, value in DRAIN_WIRING_FF.items()],
         "",
         *network_lines(design),
         "xdecap vl1d 0 vgc tx_decap",

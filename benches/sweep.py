@@ -10,13 +10,15 @@ from pathlib import Path
 from measure.sweep import load_energy, optimum_load
 from measure.waveform import read_wrdata
 
-LOADS_OHM = (2, 3, 4, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60)
+# about 1.6 between neighbours, fine enough for the vertex of the parabola in log(load)
+LOADS_OHM = (2, 4, 6, 10, 16, 25, 40, 60)
 GATE_WIDTH_PS = 90.0
 EDGE_PS = 30.0
 START_PS = 100.0
-STOP_PS = 1500.0
+STOP_PS = 800.0
 CALIBRATION_LOAD_OHM = 10
-CALIBRATION_STEPS = 9
+CALIBRATION_STOP_PS = 500.0
+CALIBRATION_STEPS = 6
 SPACING_RANGE_PS = (40.0, 250.0)
 STEP_DRIVERS = 6
 
@@ -47,7 +49,7 @@ def prepare(folder):
     shutil.copy(SPICEINIT, folder / ".spiceinit")
 
 
-def stack_deck(env, spacing_ps, loads_ohm, title):
+def stack_deck(env, spacing_ps, loads_ohm, title, stop_ps=STOP_PS):
     """The core driven by early and late steps through kit inverters, its drain on a resistor behind a choke."""
     vdd = env["vdd"]
     early = START_PS
@@ -89,7 +91,7 @@ def stack_deck(env, spacing_ps, loads_ohm, title):
     for load in loads_ohm:
         lines += [
             f"alter rload = {load}",
-            f"tran 1p {STOP_PS}p 0 2p",
+            f"tran 1p {stop_ps}p 0 2p",
             "let tend = time[length(time) - 1]",
             "let top = maximum(v(xstack.g))",
             f"meas tran gate_width trig v(xstack.g) val={half} rise=1 targ v(xstack.g) val={half} fall=1",
@@ -113,7 +115,7 @@ def run_ngspice(folder, name, text):
     return body
 
 
-def parse_results(body, loads_ohm):
+def parse_results(body, loads_ohm, stop_ps=STOP_PS):
     """End time, gate width and gate top at each load; a failed measure leaves None."""
     results = {}
     for line in re.findall(r"^result .*$", body, re.M):
@@ -125,8 +127,8 @@ def parse_results(body, loads_ohm):
                 values[key] = float(fields[key])
             except (KeyError, ValueError):
                 values[key] = None
-        if values["tend"] is None or values["tend"] < STOP_PS * 1e-12 * (1 - 1e-6):
-            raise BenchError(f"the transient at {load:g} ohm did not reach {STOP_PS} ps")
+        if values["tend"] is None or values["tend"] < stop_ps * 1e-12 * (1 - 1e-6):
+            raise BenchError(f"the transient at {load:g} ohm did not reach {stop_ps} ps")
         results[load] = (values["width"], values["top"])
     missing = [load for load in loads_ohm if float(load) not in results]
     if missing:
@@ -135,25 +137,31 @@ def parse_results(body, loads_ohm):
 
 
 def gate_width_ps(env, spacing_ps, index):
-    body = run_ngspice(env["dir"], f"calibrate{index}",
-                       stack_deck(env, spacing_ps, (CALIBRATION_LOAD_OHM,), "switch gate width"))
-    width, _ = parse_results(body, (CALIBRATION_LOAD_OHM,))[float(CALIBRATION_LOAD_OHM)]
+    deck = stack_deck(env, spacing_ps, (CALIBRATION_LOAD_OHM,), "switch gate width", CALIBRATION_STOP_PS)
+    body = run_ngspice(env["dir"], f"calibrate{index}", deck)
+    width, _ = parse_results(body, (CALIBRATION_LOAD_OHM,), CALIBRATION_STOP_PS)[float(CALIBRATION_LOAD_OHM)]
     # no gate width means the pulse died on the way to the switch gate
     return width * 1e12 if width else 0.0
 
 
 def calibrate(env):
-    """Step spacing that gives 90 ps at the switch gate, by bisection; the gate width rises with the spacing."""
+    """Step spacing that gives 90 ps at the switch gate; the gate width rises with the spacing."""
     low, high = SPACING_RANGE_PS
-    if gate_width_ps(env, high, 0) < GATE_WIDTH_PS:
+    width_low, width_high = 0.0, gate_width_ps(env, high, 0)
+    if width_high < GATE_WIDTH_PS:
         raise BenchError(f"even {high} ps between the steps gives less than {GATE_WIDTH_PS} ps at the switch gate")
     for step in range(1, CALIBRATION_STEPS + 1):
         middle = 0.5 * (low + high)
-        if gate_width_ps(env, middle, step) < GATE_WIDTH_PS:
-            low = middle
+        width = gate_width_ps(env, middle, step)
+        if width < GATE_WIDTH_PS:
+            low, width_low = middle, width
         else:
-            high = middle
-    return 0.5 * (low + high)
+            high, width_high = middle, width
+
+    # a gate pulse that dies on the way has no width, so interpolate only inside a bracket that has one
+    if width_low <= 0:
+        return high
+    return low + (high - low) * (GATE_WIDTH_PS - width_low) / (width_high - width_low)
 
 
 def sweep(env):

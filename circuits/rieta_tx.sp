@@ -15,10 +15,10 @@ xpa VDD VSS early_d late_d vgc vsn d x OUT tx_pa_core
 xdecap vl1d VSS vgc tx_decap
 
 * coils, from the search on the short stack bench at slow_hot and slow
-* l1 is small because the 65 pH of leads in its loop add to it, and the wider stack needs the faster current rise
-xl1 l1a l1b rieta_ind l=0.102n
-xl2 l2a l2b rieta_ind l=0.271n
-xl3 l3a l3b rieta_ind l=1.6n
+* the 65 pH of leads in l1's loop add about 30% to it
+xl1 l1a l1b rieta_ind l=0.2098n
+xl2 l2a l2b rieta_ind l=0.5576n
+xl3 l3a l3b rieta_ind l=3.71n
 
 * leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq
 xlead_feed VDD vl1 rieta_lead l=66p r=0.11

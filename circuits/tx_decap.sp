@@ -1,6 +1,8 @@
 .subckt tx_decap VDD VSS VGC
 
-* rf part on vdd, 10 mim units of 3.76 pF at l1's supply end
+* rf part on vdd, 54 mim units of 3.76 pF at l1's supply end
+* All of the vdd decoupling is mim. Thick-oxide mos gated at 1.08 V has about 0.3 V of overdrive at slow, so most
+* of its capacitance is missing at the pulse's time scale, and thin oxide would leak in sleep.
 xcv0 VDD VSS cap_cmim w=50u l=50u  ; 50 um squares keep each plate's own resistance low at 7 GHz
 xcv1 VDD VSS cap_cmim w=50u l=50u
 xcv2 VDD VSS cap_cmim w=50u l=50u
@@ -11,24 +13,50 @@ xcv6 VDD VSS cap_cmim w=50u l=50u
 xcv7 VDD VSS cap_cmim w=50u l=50u
 xcv8 VDD VSS cap_cmim w=50u l=50u
 xcv9 VDD VSS cap_cmim w=50u l=50u
-
-* bulk charge on vdd, thick oxide, 16 x 10 pF
-xmv0 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230  ; 1 um channel keeps the rc corner near 1 ghz at slow, thin oxide would leak in sleep
-xmv1 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv2 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv3 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv4 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv5 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv6 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv7 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv8 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv9 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv10 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv11 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv12 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv13 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv14 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
-xmv15 VSS VDD VSS VSS sg13_hv_nmos w=2300u l=1u ng=230
+xcv10 VDD VSS cap_cmim w=50u l=50u
+xcv11 VDD VSS cap_cmim w=50u l=50u
+xcv12 VDD VSS cap_cmim w=50u l=50u
+xcv13 VDD VSS cap_cmim w=50u l=50u
+xcv14 VDD VSS cap_cmim w=50u l=50u
+xcv15 VDD VSS cap_cmim w=50u l=50u
+xcv16 VDD VSS cap_cmim w=50u l=50u
+xcv17 VDD VSS cap_cmim w=50u l=50u
+xcv18 VDD VSS cap_cmim w=50u l=50u
+xcv19 VDD VSS cap_cmim w=50u l=50u
+xcv20 VDD VSS cap_cmim w=50u l=50u
+xcv21 VDD VSS cap_cmim w=50u l=50u
+xcv22 VDD VSS cap_cmim w=50u l=50u
+xcv23 VDD VSS cap_cmim w=50u l=50u
+xcv24 VDD VSS cap_cmim w=50u l=50u
+xcv25 VDD VSS cap_cmim w=50u l=50u
+xcv26 VDD VSS cap_cmim w=50u l=50u
+xcv27 VDD VSS cap_cmim w=50u l=50u
+xcv28 VDD VSS cap_cmim w=50u l=50u
+xcv29 VDD VSS cap_cmim w=50u l=50u
+xcv30 VDD VSS cap_cmim w=50u l=50u
+xcv31 VDD VSS cap_cmim w=50u l=50u
+xcv32 VDD VSS cap_cmim w=50u l=50u
+xcv33 VDD VSS cap_cmim w=50u l=50u
+xcv34 VDD VSS cap_cmim w=50u l=50u
+xcv35 VDD VSS cap_cmim w=50u l=50u
+xcv36 VDD VSS cap_cmim w=50u l=50u
+xcv37 VDD VSS cap_cmim w=50u l=50u
+xcv38 VDD VSS cap_cmim w=50u l=50u
+xcv39 VDD VSS cap_cmim w=50u l=50u
+xcv40 VDD VSS cap_cmim w=50u l=50u
+xcv41 VDD VSS cap_cmim w=50u l=50u
+xcv42 VDD VSS cap_cmim w=50u l=50u
+xcv43 VDD VSS cap_cmim w=50u l=50u
+xcv44 VDD VSS cap_cmim w=50u l=50u
+xcv45 VDD VSS cap_cmim w=50u l=50u
+xcv46 VDD VSS cap_cmim w=50u l=50u
+xcv47 VDD VSS cap_cmim w=50u l=50u
+xcv48 VDD VSS cap_cmim w=50u l=50u
+xcv49 VDD VSS cap_cmim w=50u l=50u
+xcv50 VDD VSS cap_cmim w=50u l=50u
+xcv51 VDD VSS cap_cmim w=50u l=50u
+xcv52 VDD VSS cap_cmim w=50u l=50u
+xcv53 VDD VSS cap_cmim w=50u l=50u
 
 * cascode gate
 * the total must stay at least 12 times m2's gate capacitance (4.9 pF for 2400 um at l 0.45 um, so 7.5 pF for

@@ -70,12 +70,11 @@ xm2_25 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
 * middle-node sink while awake
 xn_sink mid VSN VSS VSS sg13_hv_nmos w=7u l=1u ng=7
 
-* c1, 1 x 143 fF
-xc1_1 D VSS cap_cmim w=9.72u l=9.72u  ; the stack's own 1.51 pF makes up the rest of the drain capacitance
+* c1, 1 x 60 fF
+xc1_1 D VSS cap_cmim w=6.27u l=6.27u  ; the stack's own 1.51 pF and about 0.35 pF of drain wiring make up the rest
 
-* c2, 2 x 276 fF
-xc2_1 X VSS cap_cmim w=13.51u l=13.51u
-xc2_2 X VSS cap_cmim w=13.51u l=13.51u
+* c2, 1 x 236 fF
+xc2_1 X VSS cap_cmim w=12.48u l=12.48u
 
 * c3, 3 x 236 fF
 xc3_1 X OUT cap_cmim w=12.48u l=12.48u

@@ -32,6 +32,7 @@ def stack_figures(t, gate, drain, middle, out, feed, feed_current, cascode_gate,
     if e_l1 <= 0:
         raise ValueError("no energy was drawn through L1")
     rest = cascode_gate[t <= start]
+    supply_rest = feed[t <= start]
 
     inband = inband_fraction(t, out)
     return {
@@ -47,4 +48,5 @@ def stack_figures(t, gate, drain, middle, out, feed, feed_current, cascode_gate,
         "mid_rest_v": float(middle[t <= start].mean()),
         "vds_hv_max_v": float((drain - middle).max()),
         "vgc_dip_v": float(rest.mean() - cascode_gate.min()),
+        "vdd_sag_v": float(supply_rest.mean() - feed.min()),
     }

@@ -35,7 +35,7 @@ def bench_record(rise=200e-12, fall=295e-12):
         + 0.25 * np.exp(-((t - 330e-12) ** 2) / (2 * (10e-12) ** 2))
     drain = 1.2 + 1.5 * np.exp(-((t - 340e-12) ** 2) / (2 * (30e-12) ** 2))
     out = burst(t, 500e-12, amplitude=1.0)
-    feed = np.full_like(t, 1.2)
+    feed = 1.2 - 0.15 * np.exp(-((t - 320e-12) ** 2) / (2 * (40e-12) ** 2))
     current = 0.1 * np.exp(-((t - 300e-12) ** 2) / (2 * (50e-12) ** 2))
     cascode_gate = 1.65 - 0.04 * np.exp(-((t - 280e-12) ** 2) / (2 * (30e-12) ** 2))
     return t, gate, drain, middle, out, feed, current, cascode_gate
@@ -44,7 +44,9 @@ def bench_record(rise=200e-12, fall=295e-12):
 def test_stack_figures_of_a_known_pulse():
     figures = stack_figures(*bench_record(), vdd=1.2, start=100e-12)
 
-    drawn = 1.2 * 0.1 * 50e-12 * math.sqrt(2 * math.pi)
+    spread = math.hypot(40e-12, 50e-12)
+    overlap = math.sqrt(2 * math.pi) * 40e-12 * 50e-12 / spread * math.exp(-(20e-12) ** 2 / (2 * spread**2))
+    drawn = 1.2 * 0.1 * 50e-12 * math.sqrt(2 * math.pi) - 0.15 * 0.1 * overlap
     delivered = SIGMA * math.sqrt(math.pi) / 2 / 50
     assert figures["gate_width_ps"] == pytest.approx(95, abs=0.5)
     assert figures["e_l1_pj"] == pytest.approx(1e12 * drawn, rel=1e-3)
@@ -56,6 +58,7 @@ def test_stack_figures_of_a_known_pulse():
     assert figures["mid_rest_v"] == pytest.approx(0.9, abs=1e-6)
     assert figures["vds_lv_max_v"] == pytest.approx(1.15, abs=0.01)
     assert figures["vgc_dip_v"] == pytest.approx(0.04, abs=1e-3)
+    assert figures["vdd_sag_v"] == pytest.approx(0.15, abs=1e-3)
 
 
 def test_gate_width_takes_the_first_pulse_in_order():
