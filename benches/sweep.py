@@ -10,14 +10,14 @@ from pathlib import Path
 from measure.sweep import load_energy, optimum_load
 from measure.waveform import read_wrdata
 
-# about 1.6 between neighbours, fine enough for the vertex of the parabola in log(load)
-LOADS_OHM = (2, 4, 6, 10, 16, 25, 40, 60)
+# about 1.6 between neighbours, and 50 ohm because the energy at slow is flat from 40 to 60 ohm
+LOADS_OHM = (2, 4, 6, 10, 16, 25, 40, 50, 60)
 GATE_WIDTH_PS = 90.0
 EDGE_PS = 30.0
 START_PS = 100.0
-STOP_PS = 800.0
+STOP_PS = 1500.0  # the choke's current decays into 60 ohm over about 2 ns
 CALIBRATION_LOAD_OHM = 10
-CALIBRATION_STOP_PS = 500.0
+CALIBRATION_STOP_PS = 700.0
 CALIBRATION_STEPS = 6
 SPACING_RANGE_PS = (40.0, 250.0)
 STEP_DRIVERS = 6
@@ -78,8 +78,10 @@ def stack_deck(env, spacing_ps, loads_ohm, title, stop_ps=STOP_PS):
         "xstack vdd 0 early late vgc 0 d 0 0 tx_pa_core",
         "",
         "* rf choke and dc block, far outside the band",
+        "* A block of 1 nF or more holds the time step near 0.1 ps from the operating point on (2 minutes for",
+        "* 0.5 ns at slow_hot), so it is 300 pF, which keeps its corner at 270 MHz even at 2 ohm.",
         "lchoke vdd d 100n",
-        "cblock d load 10n",
+        "cblock d load 300p",
         f"rload load 0 {loads_ohm[0]}",
         "",
         ".control",
