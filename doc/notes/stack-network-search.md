@@ -75,3 +75,81 @@ The whole transmitter does not yet confirm these values, because the first cut o
 |---|---|---|
 | pulse | `signoff sim signoff/rieta.toml pulse --corner slow_hot --samples 0 -j 1` | no value: the middle node stays below 0.6 V from 171.2 ns to the record's end at 173 ns after the trigger at 170 ns, so the record ends inside the pulse's envelope |
 | energy | `signoff sim signoff/rieta.toml energy --corner tt --samples 0 -j 1` | 420.7 pJ per pulse, of which 407.5 pJ through L1 and 10.8 pJ for the rest of VDD (the first cut's values gave 283.1, 270.6 and 10.1 pJ), because the switch stays on for nanoseconds |
+
+## Second search with MIM decoupling and drain wiring
+
+### VDD decoupling at L1
+
+The first cut of tx_decap held 37.6 pF of cap_cmim and 160 pF of thick-oxide MOS (1 um channels) on VDD. Gated at 1.08 V, the MOS part has about 0.3 V of overdrive at slow and slow_hot, so little of it acts within the pulse. The VDD part is now all cap_cmim, 54 units of 50 um (203 pF), because no thick-oxide MOS is well on at 1.08 V and thin oxide would leak in sleep. The sag of the inner supply (`vdd_sag_v`, the drop of the node between the feed lead and the decoupling lead from its rest) was measured on the short bench with the first round's network values, schematic, `signoff sim signoff/rieta.toml stack --corner slow_hot,slow --samples 0 --schematic -j 2`.
+
+| VDD decoupling | sag at slow_hot (V) | Vpp at slow_hot (V) | Vpp at slow (V) |
+|---|---|---|---|
+| 10 MIM units and 16 MOS (first cut) | 0.164 | 1.423 | 1.659 |
+| 10 MIM units alone | 0.274 | 1.185 | 1.244 |
+| 40 MIM units | 0.105 | 1.747 | 2.073 |
+| 40 MIM units and 16 MOS | 0.091 | 1.762 | 2.091 |
+| 60 MIM units | 0.082 | 1.809 | 2.151 |
+| 80 MIM units | 0.074 | 1.840 | 2.191 |
+
+With the adopted 54 units and the network below, the sag left is 0.079 V at slow_hot, 0.082 V at slow, 0.120 V at tt and 0.166 V at fast. Most of what remains is the drop across the 13 pH decoupling lead and the 26 pH lead to L1, so more MIM gains little. The same change raises the energy through L1 at tt from 15.5 to 19.5 pJ with the first round's values, which is why the network was searched again.
+
+### Drain wiring
+
+The short bench now carries the drawn core's drain wiring as estimated capacitors from D, 180 fF to vgc, 170 fF to mid and 40 fF to VSS (`DRAIN_WIRING_FF` in the bench). Added alone to the first round's design it moved Vpp at slow_hot from 1.437 to 1.423 V. The search lowered C1 to its 60 fF floor to absorb it, and rieta_tx carries no such load because the extracted core brings its own.
+
+### Search
+
+The score is the one described above, except that an excess of energy through L1 at tt over 17 pJ now costs 0.5 V per pJ, and every candidate runs with `--schematic`. Both runs started from the first round's values with the MIM decoupling in place.
+
+| attempt | command | candidates | best Vpp at slow_hot | energy through L1 at tt |
+|---|---|---|---|---|
+| 1 | `python3 -m benches.search --hold w1 --out /tmp/network/search1` | 26, stopped | 1.705 V (L1 0.161 nH, C1 70 fF, L2 0.429 nH, C2 306 fF, C3 707 fF, L3 2.65 nH) | 17.9 pJ |
+| 2 | `python3 -m benches.search --start w1=1225 l1=0.1614 c1=70.43 l2=0.4289 c2=306.3 c3=706.9 l3=2.65 --out /tmp/network/search2` | 19, stopped | 1.614 V | 17.0 pJ |
+
+Attempt 1 kept M1 at 1225 um and moved L1 up to pay for the energy at tt, about 1 pJ for a 50% larger L1 and 0.09 V at slow_hot. Attempt 2 let the stack move as well. A wider stack (1397 and 1592 um) raised Vpp at slow_hot to 1.66 and 1.81 V, but the energy at tt to 18.9 and 21.9 pJ. A narrower one (1074 um) gave 1.593 V at 15.6 pJ, so M1 stays at 1225 um, for which inverter 6 is sized. Along every step tried, Vpp at slow_hot rose about 0.07 V per pJ at tt, so 1.75 V at slow_hot needs about 18.6 pJ through L1 at tt. The adopted point is the best one at 17.0 pJ.
+
+| value | first round | adopted |
+|---|---|---|
+| M1 | 13 x 94.23 um (1225 um) | unchanged |
+| M2 | 25 x 147 um (3675 um) | unchanged |
+| L1 | 0.102 nH | 0.2098 nH |
+| C1 | 143 fF (one 9.72 um unit) | 60 fF (one 6.27 um unit) |
+| L2 | 0.271 nH | 0.5576 nH |
+| C2 | 552 fF (two 13.51 um units) | 236 fF (one 12.48 um unit) |
+| C3 | 707 fF (three 12.48 um units) | 707 fF (three 12.48 um units) |
+| L3 | 1.6 nH | 3.71 nH |
+
+Short bench with the adopted values, the drain wiring and the MIM decoupling, schematic, `signoff sim signoff/rieta.toml stack --corner tt,slow,slow_hot,fast --samples 0 --schematic -j 2`:
+
+| figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| Vpp into 50 ohm (V) | 2.45 | 1.83 | 1.61 | 2.82 |
+| in-band share (%) | 95.9 | 96.8 | 96.5 | 93.2 |
+| energy through L1 (pJ) | 17.0 | 10.9 | 10.9 | 26.5 |
+| share of L1's energy at the load (%) | 15.9 | 14.6 | 11.6 | 13.4 |
+| gate width at VDD/2 (ps) | 94.4 | 93.1 | 94.0 | 107.2 |
+| M1 peak above its rest (V) | 0.09 | 0.10 | 0.09 | 0.08 |
+| M2 peak (V) | 1.58 | 1.14 | 1.02 | 1.84 |
+| VDD sag (V) | 0.120 | 0.082 | 0.079 | 0.166 |
+| vgc dip (V) | 0.074 | 0.062 | 0.060 | 0.096 |
+
+Vpp at slow_hot and slow meets the specification's 1.6 V on this bench and misses the 1.75 V design target at slow_hot by 0.14 V. The in-band share and both voltage peaks are met with margin.
+
+### Whole transmitter
+
+`signoff sim signoff/rieta.toml pulse --corner slow_hot --schematic -j 1` with these values forms one pulse of 0.33 ns, with Vpp 1.482 V (row vpp missed), in-band 96.5%, M1 at 1.155 V, M2 at 1.077 V and a vgc dip of 0.104 V. The short bench gives 0.13 V more, because its gate comes from a clean trapezoid and its vgc is held by a bench source.
+
+## Sweep bench cost
+
+Each load of the sweep took minutes because the 10 nF DC block held ngspice's time step near 0.1 ps from the operating point on, before any edge (100 s for the first 100 ps at tt). A 1 nF block cured it at tt and slow but not at slow_hot, and 300 pF cured it at every corner, so the block is 300 pF. The loads were cut from 14 to nine (2, 4, 6, 10, 16, 25, 40, 50, 60 ohm), and the calibration takes six bisection steps on 0.7 ns runs and interpolates inside the last bracket. The 1.5 ns transient is kept, because at slow the energy is flat from 40 to 60 ohm and the choke's current decays into the load over about 2 ns. An 0.8 ns transient moved the optimum at slow from 54 to 40 ohm.
+
+`signoff sim signoff/rieta.toml sweep fano --corner tt,slow,slow_hot --samples 0 --schematic -j 2` takes 59 s for all six runs, each run about 20 s.
+
+| figure | tt | slow | slow_hot |
+|---|---|---|---|
+| optimum load, 14 loads, 1.5 ns (ohm) | 6.25 | 54.27 | |
+| optimum load, nine loads, 1.5 ns (ohm) | 6.42 | 54.27 | 38.55 |
+| switch gate top (V) | 1.08 | 0.78 | 0.80 |
+| Bode-Fano fractional bandwidth with C1 | 6.28 | 0.74 | 1.04 |
+
+The row ropt_inside is met at all three corners. The row fano_band misses its 1.095 at slow and slow_hot. These benches drive the core's own stage 5 and inverter 6, whose gate top reaches only 0.78 to 0.80 V at the slow corners for 90 ps at VDD/2, so the optimum load rises and the band narrows there.
