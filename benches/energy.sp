@@ -1,5 +1,5 @@
 rieta energy: five triggers at 10 MHz after wake-up
-.param vdd=1.2 vcas=1.8 iref=10u
+.param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 

@@ -1,5 +1,5 @@
 rieta enable falling near a trigger, swept outside CI
-.param vdd=1.2 vcas=1.8 iref=10u delta=0.2n
+.param vdd=1.2 vcas=1.8 iref=10u lead=1 delta=0.2n
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 

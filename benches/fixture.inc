@@ -23,6 +23,6 @@ xmref_out ref_out ref_diode vref_src vref_src sg13_lv_pmos w=8u l=2u
 viref ref_out iref_pin 0
 
 * macro and antenna port, the 50 ohm returned at the macro's ground as a ground-signal-ground probe would
-xdut vdd_pin vcas_pin vss_pin iref_pin en_pin clk_pin rst_pin trig_pin rdy_pin out rieta_tx
+xdut vdd_pin vcas_pin vss_pin iref_pin en_pin clk_pin rst_pin trig_pin rdy_pin out rieta_tx lead={lead}
 rload out vss_pin 50
 crdy rdy_pin 0 10f

@@ -1,5 +1,5 @@
 rieta sleep: enable low, clock running, currents from a transient
-.param vdd=1.2 vcas=1.8 iref=10u
+.param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 

@@ -35,8 +35,9 @@ EDGE_PS = 30.0
 STOP_PS = 1500.0
 VGC_DECAP_UNITS = 11
 
-# drain wiring of the drawn core from its extraction (to vgc, mid and VSS), absent from the schematic
-DRAIN_WIRING_FF = {"vgc": 180.0, "mid": 170.0, "0": 40.0}
+# drain wiring of the drawn core from its extraction at 3675 um of cascode (to vgc, mid and VSS), absent from
+# the schematic
+DRAIN_WIRING_FF = {"vgc": 277.0, "mid": 265.0, "0": 54.0}
 
 
 def design_from_environment():

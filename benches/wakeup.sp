@@ -1,5 +1,5 @@
 rieta wake-up: trigger held high before enable, one more pulse after release
-.param vdd=1.2 vcas=1.8 iref=10u
+.param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 

@@ -1,5 +1,5 @@
 rieta wake-up after a 15 ns low pulse on enable, shorter than one clock period
-.param vdd=1.2 vcas=1.8 iref=10u
+.param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 

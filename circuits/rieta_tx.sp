@@ -2,7 +2,7 @@
 
 .include ../build/rieta_seq.spice
 
-.subckt rieta_tx VDD VCAS VSS IREF EN CLK RST_N TRIG RDY OUT
+.subckt rieta_tx VDD VCAS VSS IREF EN CLK RST_N TRIG RDY OUT params: lead=1
 
 * wake-up sequencer, kit cells
 xseq VDD VSS CLK RST_N EN bias_en trig_en RDY rieta_seq
@@ -21,15 +21,15 @@ xl1 l1a l1b rieta_ind l=0.2098n
 xl2 l2a l2b rieta_ind l=0.5576n
 xl3 l3a l3b rieta_ind l=3.71n
 
-* leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq
-xlead_feed VDD vl1 rieta_lead l=66p r=0.11
-xlead_decap vl1 vl1d rieta_lead l=13p r=0.022
-xlead_l1s vl1 l1a rieta_lead l=26p r=0.044
-xlead_l1d l1b d rieta_lead l=26p r=0.044
-xlead_l2d d l2a rieta_lead l=26p r=0.044
-xlead_l2x l2b x rieta_lead l=26p r=0.044
-xlead_l3o OUT l3a rieta_lead l=26p r=0.044
-xlead_l3s l3b VSS rieta_lead l=26p r=0.044
+* leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq; lead scales them for the review run with doubled leads
+xlead_feed VDD vl1 rieta_lead l={66p*lead} r={0.11*lead}
+xlead_decap vl1 vl1d rieta_lead l={13p*lead} r={0.022*lead}
+xlead_l1s vl1 l1a rieta_lead l={26p*lead} r={0.044*lead}
+xlead_l1d l1b d rieta_lead l={26p*lead} r={0.044*lead}
+xlead_l2d d l2a rieta_lead l={26p*lead} r={0.044*lead}
+xlead_l2x l2b x rieta_lead l={26p*lead} r={0.044*lead}
+xlead_l3o OUT l3a rieta_lead l={26p*lead} r={0.044*lead}
+xlead_l3s l3b VSS rieta_lead l={26p*lead} r={0.044*lead}
 
 * wire loads between blocks, 0.2 fF/um of Metal3 over substrate
 cw_bias_en bias_en VSS 30f
