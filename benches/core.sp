@@ -42,9 +42,9 @@ xcdrv8 vdrv vss cap_cmim w=50u l=50u
 
 * core and a lumped network into 50 ohm
 xdut vdrv vss early late vgc vss d x out tx_pa_core
-xcoil1 vdd d rieta_ind l=0.21n
-xcoil2 d x rieta_ind l=0.56n
-xcoil3 out vss rieta_ind l=3.7n
+xcoil1 vdd d rieta_ind l=0.24n
+xcoil2 d x rieta_ind l=0.58n
+xcoil3 out vss rieta_ind l=3.4n
 rload out vss 50
 
 .options method=gear reltol=1e-4

@@ -10,7 +10,7 @@ from measure.stack import stack_figures
 from measure.waveform import read_wrdata
 
 # design values: M1 width in um, coils in nH, capacitors in fF
-DESIGN = {"w1": 1225.0, "l1": 0.2098, "c1": 60.0, "l2": 0.5576, "c2": 235.6, "c3": 706.9, "l3": 3.71}
+DESIGN = {"w1": 1225.0, "l1": 0.2392, "c1": 60.0, "l2": 0.5762, "c2": 278.8, "c3": 806.0, "l3": 3.411}
 
 M2_RATIO = 3.0
 M1_PIECE_UM = 100.0

@@ -15,11 +15,11 @@ xdriver vdrv VSS early late early_d late_d tx_driver
 xpa vdrv VSS early_d late_d vgc vsn d x OUT tx_pa_core
 xdecap vl1d VSS vgc tx_decap
 
-* coils, from the search on the short stack bench at slow_hot and slow
+* coils, from the search on the short stack bench at slow_hot and slow with the drawn core's drain wiring
 * the 65 pH of leads in l1's loop add about 30% to it
-xl1 l1a l1b rieta_ind l=0.2098n
-xl2 l2a l2b rieta_ind l=0.5576n
-xl3 l3a l3b rieta_ind l=3.71n
+xl1 l1a l1b rieta_ind l=0.2392n
+xl2 l2a l2b rieta_ind l=0.5762n
+xl3 l3a l3b rieta_ind l=3.411n
 
 * leads, 10 um TopMetal2 at 0.66 pH/um and 11 mohm/sq; lead scales them for the review run with doubled leads
 xlead_feed VDD vl1 rieta_lead l={66p*lead} r={0.11*lead}

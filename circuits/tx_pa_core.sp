@@ -78,14 +78,14 @@ xm2_25 D VGC mid VSS sg13_hv_nmos w=147u l=0.45u ng=29
 xn_sink mid VSN VSS VSS sg13_hv_nmos w=7u l=1u ng=7
 
 * c1, 1 x 60 fF
-xc1_1 D VSS cap_cmim w=6.27u l=6.27u  ; the stack's own 1.51 pF and about 0.35 pF of drain wiring make up the rest
+xc1_1 D VSS cap_cmim w=6.27u l=6.27u  ; the stack's own 1.51 pF and 0.6 pF of drawn drain wiring make up the rest
 
-* c2, 1 x 236 fF
-xc2_1 X VSS cap_cmim w=12.48u l=12.48u
+* c2, 1 x 279 fF
+xc2_1 X VSS cap_cmim w=13.58u l=13.58u
 
-* c3, 3 x 236 fF
-xc3_1 X OUT cap_cmim w=12.48u l=12.48u
-xc3_2 X OUT cap_cmim w=12.48u l=12.48u
-xc3_3 X OUT cap_cmim w=12.48u l=12.48u
+* c3, 3 x 269 fF
+xc3_1 X OUT cap_cmim w=13.33u l=13.33u
+xc3_2 X OUT cap_cmim w=13.33u l=13.33u
+xc3_3 X OUT cap_cmim w=13.33u l=13.33u
 
 .ends tx_pa_core

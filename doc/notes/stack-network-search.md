@@ -153,3 +153,26 @@ Each load of the sweep took minutes because the 10 nF DC block held ngspice's ti
 | Bode-Fano fractional bandwidth with C1 | 6.28 | 0.74 | 1.04 |
 
 The row ropt_inside is met at all three corners. The row fano_band misses its 1.095 at slow and slow_hot. These benches drive the core's own stage 5 and inverter 6, whose gate top reaches only 0.78 to 0.80 V at the slow corners for 90 ps at VDD/2, so the optimum load rises and the band narrows there.
+
+## Search with the drawn core's measured drain wiring
+
+The drawn core's extraction at 3675 um of cascode gave 277 fF from D to vgc, 265 fF to mid and 54 fF to VSS, 0.60 pF in all, where the search above had assumed 0.39 pF (see the note on the drain capacitance of the drawn core). The short bench now carries the measured values, and the network was searched again with M1 and C1 held (`python3 -m benches.search --out build/search --hold w1 c1`, 37 candidates, schematic stack with the estimated wiring, 11 min 55 s of wall time on two cores).
+
+| value | before | chosen |
+|---|---|---|
+| L1 | 0.2098 nH | 0.2392 nH |
+| C1 | 60 fF | 60 fF (held at the search's lower limit) |
+| L2 | 0.5576 nH | 0.5762 nH |
+| C2 | 236 fF | 279 fF (one 13.58 um unit) |
+| C3 | 707 fF | 806 fF (three 13.33 um units) |
+| L3 | 3.71 nH | 3.411 nH |
+
+| figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| Vpp into 50 ohm (V) | 2.350 | 1.761 | 1.562 | 2.705 |
+| in-band share (%) | 95.0 | 95.1 | 94.6 | 93.5 |
+| energy through L1 (pJ) | 17.0 | 11.0 | 11.1 | 26.3 |
+| share of L1's energy at the load (%) | 16.4 | 14.9 | 12.0 | 14.0 |
+| VDD sag during the pulse (V) | 0.117 | 0.080 | 0.078 | 0.162 |
+
+With the larger drain capacitance that the extraction shows, Vpp at slow_hot on the short bench falls to 1.562 V, under the specification's 1.6 V limit, at the 17 pJ energy budget at tt. This is the third recorded attempt on that row in this note, after 1.438 V (the first search) and 1.614 V (the search with effective decoupling and 0.39 pF assumed).
