@@ -13,7 +13,7 @@ extract: build/extracted/tx_pa_core.merged.spice
 
 build/extracted/tx_pa_core.merged.spice: build/layout/tx_pa_core.gds circuits/tx_pa_core.sp scripts/merge_fingers.py
 	signoff extract layout/magic.toml tx_pa_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/tx_pa_core.spice $@
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tx_pa_core.spice circuits/tx_pa_core.sp $@
 
 doc/figures/pa_core_layout.png: build/layout/tx_pa_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
