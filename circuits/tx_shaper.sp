@@ -27,7 +27,7 @@ xp_sw d1 gl lp VDD sg13_lv_pmos w=2u l=0.2u
 xp_wsw lw gl VDD VDD sg13_lv_pmos w=1u l=0.2u
 xr_wp lw d1 VSS rppd w=0.5u l=20u b=0  ; holds d1 high in sleep, when vcp is clamped to vdd
 xn_sw d1 gl st VSS sg13_lv_nmos w=8u l=0.13u
-xn_st st VCN VSS VSS sg13_lv_nmos w=7.6u l=1u ng=2  ; 1 um as the bias diode, 7.6 um2 for matching
+xn_st st VCN VSS VSS sg13_lv_nmos w=11u l=1u ng=2  ; 1 um as the bias diode
 xn_wk d1 gl VSS VSS sg13_hv_nmos w=1u l=0.45u
 xr_wn d1 wn VSS rhigh w=0.5u l=2.8u b=0
 xn_wsw wn gl VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -39,8 +39,14 @@ xn_wsw wn gl VSS VSS sg13_lv_nmos w=2u l=0.13u
 * late path, extra inverter and output
 xn_l2 d2 d1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 xp_l2 d2 d1 VDD VDD sg13_lv_pmos w=4u l=0.2u  ; high switching point, so d2 turns early on the slow ramp of d1
-xn_l3 LATE d2 VSS VSS sg13_lv_nmos w=3u l=0.13u
-xp_l3 LATE d2 VDD VDD sg13_lv_pmos w=6u l=0.2u
+* Two plain inverters add a delay that grows at the slow corners as the combiner and inverter 6 do,
+* so the window widens where the extracted switch gate needs longer to reach the rail.
+xn_l4 d3 d2 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_l4 d3 d2 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xn_l5 d4 d3 VSS VSS sg13_lv_nmos w=2u l=0.13u
+xp_l5 d4 d3 VDD VDD sg13_lv_pmos w=4u l=0.13u
+xn_l3 LATE d4 VSS VSS sg13_lv_nmos w=3u l=0.13u
+xp_l3 LATE d4 VDD VDD sg13_lv_pmos w=6u l=0.2u
 
 * early path, first inverter
 xn_ea ge gb VSS VSS sg13_lv_nmos w=2u l=0.13u
