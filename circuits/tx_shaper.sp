@@ -27,7 +27,7 @@ xp_sw d1 gl lp VDD sg13_lv_pmos w=2u l=0.2u
 xp_wsw lw gl VDD VDD sg13_lv_pmos w=1u l=0.2u
 xr_wp lw d1 VSS rppd w=0.5u l=20u b=0  ; holds d1 high in sleep, when vcp is clamped to vdd
 xn_sw d1 gl st VSS sg13_lv_nmos w=8u l=0.13u
-xn_st st VCN VSS VSS sg13_lv_nmos w=11u l=1u ng=2  ; 1 um as the bias diode
+xn_st st VCN VSS VSS sg13_lv_nmos w=11.5u l=1u ng=2  ; 1 um as the bias diode
 xn_wk d1 gl VSS VSS sg13_hv_nmos w=1u l=0.45u
 xr_wn d1 wn VSS rhigh w=0.5u l=2.8u b=0
 xn_wsw wn gl VSS VSS sg13_lv_nmos w=2u l=0.13u

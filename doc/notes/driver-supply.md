@@ -72,3 +72,25 @@ The slow corners exceed the 200 ps bound, as they did in the first round (287 an
 | 1.32 V, 85 C | 0 | 88.4 to 107.8 ps | 4.7 ps | 1 |
 
 The sigma at 1.08 V is about three times the mismatch share of the width budget, and the tops at 85 C lack margin. Both come from the shaper's starved stage and weak legs, which were not resized for matching here.
+
+## Extracted core
+
+The extracted tx_pa_core adds about 0.45 pF on the switch gate and 0.25 pF on gb. With the schematic sizes, `signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0` gave tt 97.8 ps (top 1.198 V) and fast 78.9 ps (1.287 V), but no width at slow (top 0.763 V) or slow_hot (0.745 V). At slow the window between the early and late taper outputs (50% crossings) was 85.5 ps, against 84.8 ps at tt and 71.2 ps at fast, while the delay from the early output to the gate's 50% point was 91 ps at slow against 55 ps at tt. The late output also falls over about 90 ps at slow, so the late PMOS of the combiner turns on before gb has settled (gb bottoms at 0.17 V) and the gate never reaches the rail.
+
+The window must therefore grow at slow faster than the driver's own delay does. Two plain inverters were added to the late path ahead of its output stage, since their delay follows the same corners as the combiner and inverter 6, and the starve device was widened to take the added delay back out at tt. All runs below are on the extracted core with the same command.
+
+| attempt | late path inverters | starve device | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|---|
+| 0 | none | 7.6 um | 97.8 ps | no width (0.763 V) | no width (0.745 V) | 78.9 ps |
+| 1 | 1u/2u | 7.6 um | 149.9 ps | 215.6 ps | 197.2 ps | 107.6 ps |
+| 2 | 1u/2u | 12 um | 109.4 ps | 154.7 ps | 148.6 ps | 76.7 ps |
+| 3 | 1u/2u | 16 um | 87.1 ps | 127.2 ps | 125.9 ps | 57.1 ps |
+| 4 | 2u/4u | 10 um | 112.6 ps | 143.9 ps | 138.7 ps | 84.2 ps |
+| 5 | 2u/4u | 11.6 um | 97.6 ps | 121.1 ps | 120.7 ps | 72.9 ps |
+| 6 | 2u/4u | 11 um | 102.9 ps | 129.3 ps | 127.1 ps | 77.0 ps |
+
+Attempt 6 is kept. Its tops are 1.199, 1.102, 1.074 and 1.286 V, so the slow corners now clear 90% of VDD by 130 and 102 mV, and tt and fast meet the width row.
+
+## Unmet: width at slow on the extracted core
+
+With a top of 1.0 V at slow the gate needs about 51 ps from its 50% point to 1.0 V and about 30 ps to fall back, so the width at slow cannot drop much below 95 ps even with a perfect window. In practice the late output's slow fall adds about 20 ps more, and every window that keeps fast at or above 75 ps leaves slow and slow_hot near 120 to 130 ps. The window ratio between slow and fast is set by the shaper, but the floor at slow is set by the edges of g, gb and the late output. Meeting the row needs faster edges at slow (a larger late taper output stage, combiner late PMOS and inverter 6), which raises the energy drawn from VDD, already above its share.
