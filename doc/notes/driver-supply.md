@@ -75,22 +75,37 @@ The sigma at 1.08 V is about three times the mismatch share of the width budget,
 
 ## Extracted core
 
-The extracted tx_pa_core adds about 0.45 pF on the switch gate and 0.25 pF on gb. With the schematic sizes, `signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0` gave tt 97.8 ps (top 1.198 V) and fast 78.9 ps (1.287 V), but no width at slow (top 0.763 V) or slow_hot (0.745 V). At slow the window between the early and late taper outputs (50% crossings) was 85.5 ps, against 84.8 ps at tt and 71.2 ps at fast, while the delay from the early output to the gate's 50% point was 91 ps at slow against 55 ps at tt. The late output also falls over about 90 ps at slow, so the late PMOS of the combiner turns on before gb has settled (gb bottoms at 0.17 V) and the gate never reaches the rail.
+The extracted tx_pa_core adds about 0.45 pF on the switch gate and 0.25 pF on gb. With the schematic sizes, `signoff sim signoff/rieta.toml shaper --corner tt,slow,slow_hot,fast --samples 0` gave tt 97.8 ps (top 1.198 V) and fast 78.9 ps (1.287 V), but no width at slow (top 0.763 V) or slow_hot (0.745 V). At slow the window between the early and late taper outputs (50% crossings) was 85.5 ps, against 84.8 ps at tt and 71.2 ps at fast, while the delay from the early output to the gate's 50% point was 91 ps at slow against 55 ps at tt. The late output also falls over about 90 ps at slow, so the combiner's late PMOS turns on before gb has settled (gb bottoms at 0.17 V) and the gate never reaches the rail.
 
-The window must therefore grow at slow faster than the driver's own delay does. Two plain inverters were added to the late path ahead of its output stage, since their delay follows the same corners as the combiner and inverter 6, and the starve device was widened to take the added delay back out at tt. All runs below are on the extracted core with the same command.
+The window must therefore grow at slow faster than the driver's own delay does. Two plain inverters were added to the late path ahead of its output stage, because their delay follows the same corners as the combiner and inverter 6, and the starve device was widened to take the added delay back out at tt. The early taper was then scaled to its load (the combiner's early input is 0.4 of the late one), from 40/92 and 140/310 um to 15/35 and 55/125 um in its last two stages. All runs below use the same command on the extracted core.
 
-| attempt | late path inverters | starve device | tt | slow | slow_hot | fast |
-|---|---|---|---|---|---|---|
-| 0 | none | 7.6 um | 97.8 ps | no width (0.763 V) | no width (0.745 V) | 78.9 ps |
-| 1 | 1u/2u | 7.6 um | 149.9 ps | 215.6 ps | 197.2 ps | 107.6 ps |
-| 2 | 1u/2u | 12 um | 109.4 ps | 154.7 ps | 148.6 ps | 76.7 ps |
-| 3 | 1u/2u | 16 um | 87.1 ps | 127.2 ps | 125.9 ps | 57.1 ps |
-| 4 | 2u/4u | 10 um | 112.6 ps | 143.9 ps | 138.7 ps | 84.2 ps |
-| 5 | 2u/4u | 11.6 um | 97.6 ps | 121.1 ps | 120.7 ps | 72.9 ps |
-| 6 | 2u/4u | 11 um | 102.9 ps | 129.3 ps | 127.1 ps | 77.0 ps |
+| attempt | late path inverters | starve device | early taper | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|---|---|
+| 0 | none | 7.6 um | as late | 97.8 ps | no width (0.763 V) | no width (0.745 V) | 78.9 ps |
+| 1 | 1u/2u | 7.6 um | as late | 149.9 ps | 215.6 ps | 197.2 ps | 107.6 ps |
+| 2 | 1u/2u | 12 um | as late | 109.4 ps | 154.7 ps | 148.6 ps | 76.7 ps |
+| 3 | 1u/2u | 16 um | as late | 87.1 ps | 127.2 ps | 125.9 ps | 57.1 ps |
+| 4 | 2u/4u | 10 um | as late | 112.6 ps | 143.9 ps | 138.7 ps | 84.2 ps |
+| 5 | 2u/4u | 11.6 um | as late | 97.6 ps | 121.1 ps | 120.7 ps | 72.9 ps |
+| 6 | 2u/4u | 11 um | as late | 102.9 ps | 129.3 ps | 127.1 ps | 77.0 ps |
+| 7 | 2u/4u | 11 um | scaled | 108.6 ps | 138.5 ps | 136.3 ps | 80.8 ps |
+| 8 | 2u/4u | 11.5 um | scaled | 104.3 ps | 132.0 ps | 131.3 ps | 77.5 ps |
+| 9 | 4u/8u | 10 um | scaled | 135.8 ps | 171.8 ps | 172.6 ps | 104.2 ps |
 
-Attempt 6 is kept. Its tops are 1.199, 1.102, 1.074 and 1.286 V, so the slow corners now clear 90% of VDD by 130 and 102 mV, and tt and fast meet the width row.
+Attempt 8 is kept. Its tops are 1.202, 1.106, 1.080 and 1.290 V, so the slow corners clear 90% of VDD by 134 and 108 mV. The trig_edge bench gives the same widths within 0.3 ps (104.3, 132.2, 131.2 and 77.2 ps), and the gate's excursion after TRIG falls stays below 0.002 of VDD.
 
 ## Unmet: width at slow on the extracted core
 
-With a top of 1.0 V at slow the gate needs about 51 ps from its 50% point to 1.0 V and about 30 ps to fall back, so the width at slow cannot drop much below 95 ps even with a perfect window. In practice the late output's slow fall adds about 20 ps more, and every window that keeps fast at or above 75 ps leaves slow and slow_hot near 120 to 130 ps. The window ratio between slow and fast is set by the shaper, but the floor at slow is set by the edges of g, gb and the late output. Meeting the row needs faster edges at slow (a larger late taper output stage, combiner late PMOS and inverter 6), which raises the energy drawn from VDD, already above its share.
+With a top of 1.0 V at slow the gate needs about 51 ps from its 50% point to 1.0 V and about 30 ps to fall back, so the width at slow cannot drop much below 95 ps even with an ideal window. The slow fall of the late output adds about 20 ps more. Every window tried that keeps fast at or above 75 ps leaves slow and slow_hot between 120 and 135 ps, because the added inverters and the starve device both lengthen the window at slow by about twice what they add at fast. The floor at slow is set by the edges of g, gb and the late output, so meeting the row needs faster edges at slow (a larger late taper output stage, combiner late PMOS and inverter 6). That raises the energy drawn from VDD, which is already above its share.
+
+## Unmet: energy on the extracted core
+
+`signoff sim signoff/rieta.toml energy --corner tt -j 1` was run on the extracted core. The rest of VDD is the supply's energy less the part through L1.
+
+| attempt | change | total | through L1 | rest of VDD |
+|---|---|---|---|---|
+| 0 | schematic sizes | 32.09 pJ | 8.89 pJ | 20.10 pJ |
+| 6 | late path inverters, starve device 11 um | 32.84 pJ | 9.46 pJ | 20.27 pJ |
+| 7 | early taper scaled to its load | 31.86 pJ | 9.63 pJ | 19.12 pJ |
+
+Of the 20.1 pJ in attempt 0, about 1.4 pJ per period is drawn at rest, 10.0 pJ within 5 ns of the trigger, 5.2 pJ while TRIG stays high (the header refilling vdrv) and 2.9 pJ within 5 ns of TRIG's fall. Most of it is the charge of g, gb and the combiner's inputs, plus the crowbar current of inverter 6 while gb falls through the series NMOS pair. The rest of VDD stays about 4 pJ above its 15 pJ share.
