@@ -109,3 +109,22 @@ With a top of 1.0 V at slow the gate needs about 51 ps from its 50% point to 1.0
 | 7 | early taper scaled to its load | 31.86 pJ | 9.63 pJ | 19.12 pJ |
 
 Of the 20.1 pJ in attempt 0, about 1.4 pJ per period is drawn at rest, 10.0 pJ within 5 ns of the trigger, 5.2 pJ while TRIG stays high (the header refilling vdrv) and 2.9 pJ within 5 ns of TRIG's fall. Most of it is the charge of g, gb and the combiner's inputs, plus the crowbar current of inverter 6 while gb falls through the series NMOS pair. The rest of VDD stays about 4 pJ above its 15 pJ share.
+
+A sharper late output was also tried on attempt 8 (late taper output NMOS from 140 to 220 um). It gave 97.2, 122.8, 121.1 and 71.2 ps at tt, slow, slow_hot and fast, so it shortens every corner by about the same share and leaves the ratio between slow and fast unchanged. It was not kept.
+
+## Extracted core under mismatch
+
+`signoff sim signoff/rieta.toml shaper --corner tt --samples 30 -j 2` on attempt 8 gave the following. Of the 120 samples, 72 are within 75 to 105 ps.
+
+| condition | without a width | width range | sigma | outside 75 to 105 ps |
+|---|---|---|---|---|
+| 1.08 V, -40 C | 1 (top 0.963 V) | 101.6 to 124.1 ps | 6.1 ps | 26 |
+| 1.08 V, 85 C | 1 (top 0.951 V) | 94.7 to 117.7 ps | 6.3 ps | 19 |
+| 1.32 V, -40 C | 0 | 89.6 to 106.4 ps | 3.6 ps | 1 |
+| 1.32 V, 85 C | 0 | 84.9 to 103.2 ps | 4.2 ps | 0 |
+
+At 1.08 V the nominal width is already near the top of the range, so the spread pushes most samples past 105 ps, while the sample with the shortest window loses its top.
+
+## Sleep on the extracted core
+
+`signoff sim signoff/rieta.toml sleep --corner fast -j 1` gave 0.827 uA (0.778 uA from VDD), unchanged by the retune.
