@@ -3,9 +3,9 @@
 import math
 import os
 import sys
-from pathlib import Path
 
 from benches.sweep import STDCELLS, BenchError, prepare, run_ngspice
+from benches.sweep import environment as sweep_environment
 from measure.stack import stack_figures
 from measure.waveform import read_wrdata
 
@@ -174,17 +174,12 @@ def stack_deck(env, design, corner, width):
 
 
 def environment():
+    env = sweep_environment()
     try:
-        return {
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcas": float(os.environ["SIGNOFF_VCAS"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-        }
+        env.update(vcas=float(os.environ["SIGNOFF_VCAS"]), corner=os.environ["SIGNOFF_CORNER"])
     except KeyError as missing:
         raise BenchError(f"{missing.args[0]} is not set; run the bench through signoff")
+    return env
 
 
 def main():

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
-reading of the plan and the specification added case S1. The table keeps each finding with its failing case, its
-severity, the fix taken and the test or run that covers it. A test or run marked *not run yet* belongs to a part
-that is not built. It is listed in ``signoff/pending``.
+reading of the plan and the specification added case S1, and a review of the revised plan added R16 to R20. Rows
+D1 to D4 are faults that the design's own runs found later. The table keeps each finding with its failing case,
+its severity, the fix taken and the test or run that covers it, with the result of that run. Figures marked
+*schematic* or *extracted* say which netlist of tx_pa_core the run simulated. A run named by a make target runs
+outside CI, and its result is given here with its corners.
 
 .. list-table::
    :header-rows: 1
@@ -20,111 +22,169 @@ that is not built. It is listed in ``signoff/pending``.
      - high
      - With VCAS tracking VDD, the slow corner leaves about 1.35 V on the cascode gate and roughly 0.3 V of
        overdrive, so the stack carries a third of its typical current and Vpp falls well short of 1.6 V.
-       Widening the cascode instead would add more drain capacitance than the whole of C1.
      - VCAS is a separate 1.8 V supply with its own 5 % (1.71, 1.8 and 1.89 V in the corners).
-     - sweep bench at tt and slow (row ropt_inside, met: 11.4 and 26.5 ohm); pulse bench rows vpp and vds_lv at
-       every corner (run, vpp unmet at slow for the reason in the slow-corner note)
+     - sweep bench (row ropt_inside: 9.53 ohm at tt, 46.65 ohm at slow_hot, no value at slow, listed); pulse bench
+       rows vpp and vds_lv at every corner (met, extracted core: 1.84 V and 1.118 V at slow_hot)
    * - R2
      - medium
-     - A model stack that is a plain conductance overestimates the slow-corner current several times, because
-       the stack works at the edge of saturation.
-     - The model's stack limits its own current, I = g V / sqrt(1 + (g V / Isat)^2), with g and Isat from a DC
-       sweep at the same corner.
-     - model bench, row model_vpp (*not run yet*: the model is not built)
+     - A model stack that is a plain conductance overestimates the slow-corner current several times, because the
+       stack works at the edge of saturation.
+     - The model's stack limits its own current, I = g V / sqrt(1 + (g V / Isat)^2), with g and Isat from a DC sweep
+       at the same corner.
+     - model bench, row model_vpp (*not run yet*: the model is not built, listed)
    * - R3
      - medium
-     - In sleep at ff, 1.32 V and 85 C with the cascode on, the middle node sits near 0.8 V and the switch and
-       the driver's PMOS devices leak up to the 5 uA limit.
-     - tx_bias pulls the cascode gate to VSS in sleep through a thick-oxide switch behind a level shifter.
-     - sleep bench at every corner (run, met: 2.26 uA at fast); wakeup bench includes the recharge of vgc (run,
-       met at tt and fast)
+     - In sleep at ff, 1.32 V and 85 C with the cascode on, the middle node sits near 0.8 V and the switch and the
+       driver's PMOS devices leak up to the 5 uA limit.
+     - tx_bias pulls the cascode gate to VSS in sleep through a thick-oxide switch behind a level shifter, and the
+       driver's supply vdrv is cut by a thick-oxide header.
+     - sleep bench at every corner (met: 0.83 uA at fast); wakeup bench includes the recharge of vgc and vdrv (met:
+       115.7 to 116.6 ns)
    * - R4
      - medium
      - An EN low pulse shorter than one clock period leaves the synchroniser high, so trig_en returns at the next
        edge while the bias is still settling, and a clock gate on the synchronised EN would never reopen.
      - EN low resets the synchroniser, the counter and trig_en asynchronously, and the clock gate takes the raw EN.
-     - seq_bench cases with short EN pulses, EN falling at every count and a second wake (*not run yet*: the
-       logic bench is not built)
+     - wakeup bench with a 15 ns low pulse on EN (``make short-enable``): SHORT_EN; seq_bench cases (*not run yet*:
+       the logic bench is not built, listed)
    * - R5
      - low
      - An ideal reference source cut by the power-down switch drives the IREF pin to about 10 V in sleep.
      - The testbench reference is a kit PMOS mirror on a bench supply at VDD's value.
-     - sleep bench prints iref_pin_v (run: 1.32 V at fast, equal to VDD)
+     - sleep bench prints iref_pin_v (met: 1.32 V at fast, equal to VDD)
    * - R6
      - low
      - Planted faults on the wakeup or model bench cost 10 to 15 core-minutes each.
-     - Faults aim at the shaper, sleep and pulse benches.
-     - CI wall time in the README (*not run yet* for faults: none is planted)
+     - Faults aim at the shaper bench and at the layout's LVS.
+     - the taper fault reruns the shaper bench at four corners (21 s); the layout fault runs LVS (8 s)
    * - R7
      - rejected
-     - The rows marked extracted were held to be signed off on the schematic, and a configuration without a
-       locked limits file of its own was held to fail the lock check.
-     - No change. Once tx_pa_core has its layout key, those rows simulate the extracted core. A configuration
-       with no locked limits file of its name passes the lock check and says that its limits are its own.
-     - pa_core configuration (*not run yet*: the core is not drawn)
+     - The rows marked extracted were held to be signed off on the schematic, and a configuration without a locked
+       limits file of its own was held to fail the lock check.
+     - No change. With tx_pa_core's layout key the rows simulate the extracted core, and signoff/pa_core.toml passes
+       the lock check with limits of its own.
+     - signoff/pa_core.toml (SIGNOFF PASS); the whole macro's runs simulate the extracted core
    * - R8
      - medium
-     - A starve current that is a fixed mirror of IREF makes the width grow by about 10 ps over the supply range,
-       and with process the spread reaches 77 to 103 ps before mismatch.
-     - tx_bias adds a starve component that scales with VDD, the inverted path is an unstarved copy of the
-       delayed path, and the starve pair is sized for matching.
-     - shaper bench rows width (run, met) and width_mismatch (run, unmet); a shaper run at the crossings (*not
-       run yet*)
+     - A starve current that is a fixed mirror of IREF makes the width grow by about 10 ps over the supply range, and
+       with process the spread reaches 77 to 103 ps before mismatch.
+     - The weak fixed leg scales with VDD, the early path is an unstarved copy of the late path, and the starve pair
+       is sized for matching.
+     - shaper rows width (unmet at slow and slow_hot: 131.4 and 132.3 ps, listed) and width_mismatch (unmet, listed);
+       crossings (``make crossings``: 82.4 ps at ff, 1.08 V, 85 C; 83.4 ps at ff, 1.32 V, -40 C; 87.3 ps at ff with wcs passives; 121.9 ps at ss with bcs passives, unmet and listed; the bias bench missed vgc at 50 and 150 ns at ff with wcs passives, 17.6 and 10.4 %, listed; sleep at most 0.83 uA)
    * - R9
      - medium
-     - L1 is 0.25 nH, so 50 um of lead adds 13 % to it and moves the L1-C1 resonance by 6 %, which the ideal
+     - L1 is small, so 50 um of lead changes it by tens of percent and moves the L1-C1 resonance, which the ideal
        wires of the top level hide.
-     - rieta_tx carries an estimated series L and R on each coil port and on the decoupling connection, and the
-       network is retuned with them.
-     - pulse bench with the estimated leads (run); a pulse run with the leads doubled (*not run yet*)
+     - rieta_tx carries an estimated series L and R on each coil port and on the decoupling connection, counted in
+       the network search.
+     - pulse bench with the estimated leads (CI); the leads doubled (``make leads-doubled``): LEADS
    * - R10
      - medium
-     - A thick-oxide MOS decoupling capacitor with a long channel is resistive at 6.85 GHz at the slow corner,
-       which lowers L1's effective Q from 8 to about 5.
-     - The RF part of the decoupling is MIM at L1's supply end and at the cascode gate strap, and the MOS part
-       has 1 um channels for bulk charge.
-     - pulse bench rows vpp and inband at slow (run, unmet because no pulse forms at slow, so this finding is
-       not yet shown either way)
+     - A thick-oxide MOS decoupling capacitor gated at 1.08 V is resistive at the pulse's frequency at the slow
+       corners and lowers L1's effective Q.
+     - The VDD decoupling at L1 is 54 MIM units (203 pF) with no MOS part, and the vdrv decoupling is MIM.
+     - short stack bench prints the VDD sag (0.078 V at slow_hot); pulse rows vpp and inband at slow and slow_hot
+       (met)
    * - R11
      - high
-     - With no bias current the starved delay never ends the pulse, so the switch stays on while TRIG is high,
-       the current in L1 climbs to the stack's limit, and the drain rings far above 3.3 V at turn-off.
-     - The starved pull-down has a weak fixed leg that bounds the width below 200 ps with no bias, and
-       bias_en is EN or trig_en.
-     - shaper bench row width (run, met); pulse bench row vds_hv at every corner (run, met); pulse runs with
-       IREF at zero and with EN falling 30 ps after TRIG at slow and fast (*not run yet*)
+     - With no bias current the starved delay never ends the pulse, so the switch stays on while TRIG is high and the
+       drain rings far above 3.3 V at turn-off.
+     - The starved pull-down has a weak fixed leg, and bias_en is EN or trig_en.
+     - pulse bench with IREF at zero and enfall bench with TRIG 30 ps before EN falls (``make no-bias``): NOBIAS
    * - R12
      - medium
      - A reference mirror fed from the macro's own VDD adds its 10 uA leg to the sleep current.
-     - The reference mirror and the logic drivers take bench supplies of their own, and the sleep bench prints
-       the VDD, VCAS and IREF pin currents each alone.
-     - sleep bench at every corner (run, per-pin currents printed)
+     - The reference mirror and the logic drivers take bench supplies of their own, and the sleep bench prints the
+       VDD, VCAS and IREF pin currents each alone.
+     - sleep bench at every corner (per-pin currents printed)
    * - R13
      - medium
-     - At fast, the middle node rests near VCAS minus the cascode's threshold and the drain's step couples on top
-       of it, which leaves little of the margin to the thin-oxide limit.
-     - The pulse bench prints the peak and the resting middle node. The bench showed that the middle node rests
-       at VDD, not near 1.1 V, so the replica-biased cascode gate is needed.
-     - row vds_lv at every corner (run, unmet at fast: 1.389 V; the replica is *not built yet*)
+     - At fast, the middle node rests near VCAS minus the cascode's threshold and the drain's step couples on top of
+       it.
+     - vgc comes from a thick-oxide replica of M2 and a 9 uA sink holds the middle node.
+     - row vds_lv at every corner (met: 1.011 to 1.121 V, extracted core); ``make crossings`` includes ff at 1.08 V
+       and 85 C
    * - R14
      - medium
      - With CLK running in sleep, the clock gate and any flop on the ungated clock take most of the sleep margin.
-     - Every flop sits behind one clock gate enabled by the raw EN, and the flops are held in reset while EN is
-       low.
-     - sleep bench with CLK running and the sequencer as transistors (run, met)
+     - Every flop sits behind one clock gate enabled by the raw EN, and the flops are held in reset while EN is low.
+     - sleep bench with CLK running and the sequencer as transistors (met)
    * - R15
      - low
      - One CI run was recounted at 100 to 115 core-minutes.
      - Short mismatch runs, a wakeup bench that ends one pulse after release, and faults on short benches.
-     - CI wall time and the CPU time of each bench in the README
+     - CI wall time in the README
+   * - R16
+     - high
+     - Two steps of one polarity meeting at a NAND give a step, so the switch follows TRIG and fires again when TRIG
+       falls.
+     - The late path carries one more inversion and stage 5 is a NAND of the early step and the inverted late step,
+       with the late path starved on both edges so the early step returns first.
+     - shaper and trig_edge benches fire a 5 ns TRIG pulse (rows fall_quiet and fall_quiet_slow_trig, met: at most
+       0.0018 of VDD)
+   * - R17
+     - high
+     - vgc starts at VSS after sleep, and a 5 uA replica needs about 14 us to recharge its decoupling, so no first
+       pulse forms.
+     - vgc is pulled up through 110 ohm by a thick-oxide switch for a timed window after wake-up and then held by the
+       replica's follower. An NMOS follower alone could not pull vgc up from VCAS, so the pull-up side is a timed
+       switch, not a follower. No feedback amplifier is used.
+     - bias bench rows bias_vgc_50ns and bias_vgc_150ns (met: at most 8.6 % at 50 ns); row wakeup (met: 116.6 ns at
+       slow)
+   * - R18
+     - medium
+     - At rest M2 carries only M1's leakage, so the middle node rests about 0.2 V above the replica's target.
+     - A thick-oxide sink of about 9 uA on the middle node while awake, with the replica at the sink's current
+       density.
+     - row bias_mid_rest (met: 0.92 to 0.98 V); pulse bench after 1 us awake and idle at fast (``make idle-pulse``):
+       IDLE
+   * - R19
+     - high
+     - A doubled M2 draws enough gate charge to droop vgc, and the stack needs more than width alone for 1.75 V at
+       slow.
+     - vgc's decoupling is 110 pF in 150 um instances (15 times M2's gate capacitance), and the stack and network
+       were searched together.
+     - pulse bench prints vgc_dip_v (0.046 V at slow_hot, 0.052 V at fast); the search's result in the note on the
+       stack and network search (1.562 V on the short bench at slow_hot)
+   * - R20
+     - medium
+     - The driver's energy left out the second taper and the combiner's load.
+     - The energy bench splits the supply energy between L1 and the rest of VDD.
+     - energy bench at tt (unmet: 42.05 pJ, of which 20.08 pJ through L1 and 19.12 pJ for the rest of VDD, listed)
    * - S1
      - high
-     - EN falls while released and TRIG rises 0.2 ns later. The bias clamps at once, but trig_en falls only after
-       the reset path and a flop, so the gate still passes TRIG and the starved delay has no current to end the
-       pulse. The switch stays on for hundreds of picoseconds and L1 stores several times its normal current.
-     - tx_bias delays its power-down by more than 1 ns after bias_en falls, so the bias outlives the trigger
-       gate, and the weak fixed leg bounds the width in any case.
-     - TRIG swept across the fall of EN (``make enfall``, run on the schematic at slow and fast with TRIG
-       0.1 ns before to 1 ns after the fall). At fast a trigger up to 0.2 ns after the fall fired a normal pulse
-       (88 to 89 ps above VDD/2 at the switch gate) and later ones were blocked. At slow the gate stayed below
-       60 ps above VDD/2. No pulse was stretched, and the cascode's peak stayed at 1.32 V at fast.
+     - EN falls while released and TRIG rises 0.2 ns later. The bias clamps at once, but trig_en falls only after the
+       reset path and a flop, so the starved delay has no current to end the pulse.
+     - tx_bias delays its power-down after bias_en falls, and the weak fixed leg bounds the width in any case.
+     - TRIG swept across the fall of EN (``make enfall``, slow and fast, TRIG 0.1 ns before to 1 ns after the fall):
+       ENFALL
+   * - D1
+     - high
+     - L1's current sagged the shared supply by about 0.2 V during the pulse, so the switch gate did not reach 90 %
+       of VDD at the slow corners, and the large driver leaked 5.3 uA in sleep at fast.
+     - The shaper, tapers, stage 5 and inverter 6 run on vdrv behind a thick-oxide header with MIM decoupling; a
+       thick-oxide pull-down holds the switch gate at VSS in sleep, gated by an inverter of vgc supplied from D,
+       which rests at VDD through L1.
+     - shaper bench tops at every corner (met: 1.077 V at slow_hot); sleep bench (met: 0.83 uA at fast); notes on the
+       supply sag and the driver supply
+   * - D2
+     - high
+     - Magic's extraction of the drawn core adds 0.60 pF on D (gate and source coupling of the cascode's fingers),
+       more than C1, and the network chosen without it lost most of its swing.
+     - Sources are taken down in Metal1 only, and the network was searched again with the measured drain wiring on
+       the short stack bench.
+     - pulse bench on the extracted core (met: 1.84 V at slow_hot); note on the drain capacitance of the drawn core
+   * - D3
+     - high
+     - Joining the extracted fingers into one instance per device put each whole device behind one gate resistance of
+       the kit's model, and the extracted transmitter gave 0.64 V at tt against 2.54 V on the schematic.
+     - scripts/merge_fingers.py joins the fingers into exactly the schematic's instances.
+     - pulse bench on the extracted core (2.44 V at tt); note on joined fingers
+   * - D4
+     - medium
+     - The extraction adds about 0.5 pF on the switch gate, and the slow corners' gate pulse lost its top.
+     - The late window was widened, which restores the top at every corner but leaves the width at 131 to 132 ps at
+       the slow corners.
+     - shaper rows width and width_slow_trig (unmet at slow and slow_hot, listed); the core configuration's rows on
+       the gate's edges (met: at most 66.8 ps)

@@ -16,4 +16,5 @@ build/extracted/tx_pa_core.merged.spice: build/layout/tx_pa_core.gds circuits/tx
 	$(PYTHON) scripts/merge_fingers.py build/extracted/tx_pa_core.spice circuits/tx_pa_core.sp $@
 
 doc/figures/pa_core_layout.png: build/layout/tx_pa_core.gds layout/plot.py
+	mkdir -p doc/figures
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@

@@ -1,12 +1,10 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.posts import run_measurement
+
 
 WAKE = 200e-9
 SLEEP = 1.2e-6
@@ -20,16 +18,7 @@ def write_wrdata(path, t, *columns):
 
 
 def run_post(folder):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"})
-    result = subprocess.run([sys.executable, "-m", "measure.bias_post"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            key, value = line.split(" = ")
-            figures[key] = float(value)
-    return result.returncode, figures
+    return run_measurement("bias_post", folder, CORNER="tt", VDD="1.2")
 
 
 def bias_record(settled=1.5, overshoot=0.3, tau=40e-9, sleep_before=(2e-9, 1e-9), sleep_after=(3e-9, 5e-9)):

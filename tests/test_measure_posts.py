@@ -1,14 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.stats import norm
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.posts import run_measurement
+
 
 SIGMA = 75e-12
 F0 = 6.85e9
@@ -30,18 +28,7 @@ def bump(t, center, width):
 
 
 def run_post(name, folder, **settings):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27",
-                "SIGNOFF_VCAS": "1.8"})
-    env.update({f"SIGNOFF_{key}": value for key, value in settings.items() if value is not None})
-    result = subprocess.run([sys.executable, "-m", f"measure.{name}"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            key, value = line.split(" = ")
-            figures[key] = float(value)
-    return result.returncode, figures
+    return run_measurement(name, folder, **{"CORNER": "tt", "TEMP": "27", "VCAS": "1.8", **settings})
 
 
 # pulse

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +5,8 @@ import pytest
 
 from measure.shaper import excursion_after, gate_pulse, time_above
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.posts import run_measurement
+
 
 
 def trapezoid(t, start, rise, top, fall, height):
@@ -23,18 +21,7 @@ def write_wrdata(path, t, *columns):
 
 
 def run_post(folder, *arguments, vdd="1.2"):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env.update({"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "slow", "SIGNOFF_TEMP": "-40"})
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    result = subprocess.run([sys.executable, "-m", "measure.shaper_post", *arguments], cwd=ROOT,
-                            env=env, capture_output=True, text=True, timeout=120)
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            key, value = line.split(" = ")
-            figures[key] = float(value)
-    return result.returncode, figures
+    return run_measurement("shaper_post", folder, arguments, CORNER="slow", TEMP="-40", VDD=vdd)
 
 
 def shaper_record(vdd, height, echo=0.0):

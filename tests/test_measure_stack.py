@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +8,8 @@ from measure.match import worst_gamma
 from measure.stack import gate_width, stack_figures
 from measure.sweep import load_energy
 
-ROOT = Path(__file__).resolve().parents[1]
+from tests.posts import run_measurement
+
 SIGMA = 75e-12
 F0 = 6.85e9
 
@@ -175,16 +173,7 @@ def energy_record(edges, stop, coil_share):
 
 
 def run_split(folder):
-    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, "-m", "measure.energy_split"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            key, value = line.split(" = ")
-            figures[key] = float(value)
-    return result.returncode, figures
+    return run_measurement("energy_split", folder)
 
 
 @pytest.mark.parametrize("coil_share", [0.25, 0.75])

@@ -12,62 +12,83 @@ trigger.
 ```
           EN  CLK  RST_N                 TRIG
            |   |    |                     |
-        +--v---v----v--+  trig_en   +-----v------------+   +-----------+   +---------------------------+
-        |  rieta_seq   |----------->| tx_shaper        |-->| tx_driver |-->| tx_pa_core                |
-        |  kit cells   |  bias_en   | gate, starved    |   | inv 1..4  |   | inv 5..6, M1 lv switch,   |
-        +------+-------+---+        | delay, NOR       |   +-----------+   | M2 hv cascode, C1 C2 C3   |
-               |           |        +-----^------------+                   +---+-----+-----+-----------+
-              RDY          |              | vcn, vcp                           D     X    OUT
-                           |        +-----+-----+                              |     |     |
-                 IREF ---->+------->|  tx_bias  |--- vgc        VDD--L1--------+--L2-+--C3-+--> 50 ohm
-                                    +-----------+                                          L3 to VSS
+        +--v---v----v--+  trig_en   +-----v------------+ early +-----------+  +-----------------------------+
+        |  rieta_seq   |----------->| tx_shaper        |------>| tx_driver |->| tx_pa_core                  |
+        |  kit cells   |  bias_en   | Schmitt, gate,   | late  | two 4-inv |->| NAND (stage 5), inv 6,      |
+        +------+-------+---+---+    | starved delay    |------>| tapers    |  | M1 lv, M2 hv, sink, C1-C3   |
+               |           |   |    +-----^------------+       +-----------+  +--+------+------+-------------+
+              RDY          |   |          | vcn, vcp                             D      X      OUT
+                           |   +--> tx_supply: vdrv for the shaper, tapers,   |      |      |
+                           |        stage 5 and inv 6, cut in sleep       VDD--L1--+--L2--+--C3--+--> 50 ohm
+                 IREF ---->+------->  tx_bias: mirror, vgc from a replica,                         L3 to VSS
+                                      sink bias vsn
 ```
+
+The pulse is formed in the last two stages. The early step and the inverted late step travel as full-swing steps
+through two matched tapers, and a NAND of the two, followed by inverter 6, makes the trapezoid at the switch gate. The
+driver runs on its own supply, vdrv, behind a thick-oxide header with its own MIM decoupling, so L1's current does not
+pull down the driver's supply and the driver does not leak in sleep. The cascode gate comes from a thick-oxide replica
+of M2 through a timed pull-up and a follower, and a 9 uA sink holds the middle node near 0.95 V while awake.
 
 ## Results
 
-Figures from `signoff run signoff/rieta.toml` on commit "Energy bench fires five triggers; pending list; enable-fall make
-target", run on 2026-12-22 in a fresh clone. Every figure is from the schematic (transistors, kit passives, lumped coils,
-estimated leads and wire loads). No layout is drawn yet and the model is not written, so no figure is extracted or from
-the model. Corners: tt (1.2 V, 27 C, VCAS 1.8 V), slow (ss, 1.08 V, -40 C, VCAS 1.71 V, passives wcs) and fast (ff,
-1.32 V, 85 C, VCAS 1.89 V, passives bcs).
+Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` on the commit that adds this table
+(2026-12-23). tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
+by layout/pa_core.py and every bench simulates its Magic extraction, with Magic's coupling capacitors and its fingers
+joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside the core are
+simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a configuration
+of kind models carries no layout of its own; the run's netlists hold the extracted core. Corners: tt (1.2 V, 27 C, VCAS
+1.8 V), slow (ss, 1.08 V, -40 C, VCAS 1.71 V, passives wcs), slow_hot (ss, 1.08 V, 85 C, VCAS 1.71 V, wcs) and fast (ff,
+1.32 V, 85 C, VCAS 1.89 V, bcs). The model and the sequencer's bench, reset test and flow are not built yet.
 
-| figure | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|
-| Vpp into 50 ohm (V) | at least 1.6 | 1.80 | 0.077 | 2.00 | open at slow |
-| Vpp over VDD | at least 1.0 | 1.50 | 0.07 | 1.51 | met at tt (function_tt), open at slow |
-| energy in 3.1 to 10.6 GHz (%) | at least 70 | 87.6 | 36.2 | 87.4 | open at slow |
-| supply energy per pulse at 10 MHz (pJ) | at most 40 | 20.2 | | | met |
-| wake-up, EN to a settled pulse (ns) | at most 200 | 115.9 | no value | 115.7 | open at slow |
-| sleep current, all supplies (uA) | at most 5 | 0.52 | 0.44 | 2.26 | met |
-| M1 drain-source peak (V) | at most 1.32 | 1.286 | 1.101 | 1.389 | open at fast |
-| M2 drain-source peak (V) | at most 3.3 | 1.20 | 1.08 | 1.32 | met |
-| switch gate width at half height (ps) | 75 to 105 | 102.5 | 95.4 | 93.4 | met |
-| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 25 to 132 | | | open |
-| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.24 | 0.47 | 0.27 | met |
-| Vpp stretch goal (V) | stretch, 2.4 at tt | 1.80 | | | missed |
-| optimum load of the stack (ohm) | inside 2 to 60 | 11.4 | 26.5 | | met |
-| Bode-Fano fractional bandwidth at -10 dB | at least 1.095 | 6.84 | 2.87 | | met |
-| PSD at 1 MHz PRF (dBm/MHz) | at most -41.3 | | | | model not built |
+| figure | limit | tt | slow | slow_hot | fast | state |
+|---|---|---|---|---|---|---|
+| Vpp into 50 ohm (V) | at least 1.6 | 2.44 | 2.17 | 1.84 | 2.28 | met |
+| Vpp over VDD | at least 1.0 | 2.03 | 2.01 | 1.70 | 1.73 | met |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 94.1 | 93.0 | 93.0 | 96.7 | met |
+| supply energy per pulse at 10 MHz (pJ) | at most 40 | 42.05 | | | | open |
+| wake-up, EN to a settled pulse (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | met |
+| sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | met |
+| M1 drain-source peak (V) | at most 1.32 | 1.121 | 1.089 | 1.118 | 1.011 | met |
+| M2 drain-source peak (V) | at most 3.3 | 1.59 | 1.35 | 1.24 | 1.69 | met |
+| switch gate width at VDD/2 (ps) | 75 to 105 | 104.9 | 131.4 | 132.3 | 77.8 | open at slow and slow_hot |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 85.3 to 124.7 | | | | open |
+| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.39 | 0.40 | 0.39 | 0.38 | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.44 | | | | met |
+| PSD at 1 MHz PRF (dBm/MHz) | at most -41.3 | | | | | model not built |
+| model Vpp against the transistors (%) | at most 10 | | | | | model not built |
 
-The mismatch row ran at the typical process corner at 1.08 and 1.32 V and at -40 and 85 C. At 1.08 V and -40 C the width
-spread from 25 to 132 ps and 3 samples gave no single pulse, at 1.32 V and 85 C it spread from 92 to 114 ps. The slow
-corner forms no pulse because the switch gate pulse sits on the cliff of the six-inverter taper
-(see the design note on the slow-corner cliff), and M1's peak at fast comes from the cascode gate sitting at VCAS
-(see the note on the middle node). Both are listed in `signoff/pending` with the fixes that are not built yet.
+Rows of the project's own, from the same runs:
 
-CPU time of that run, one thread per ngspice run, 25.2 core-minutes in all and 4 min 44 s of wall time on 6 cores:
+| figure | limit | tt | slow | slow_hot | fast | state |
+|---|---|---|---|---|---|---|
+| width with 5 ns TRIG edges (ps) | 75 to 105 | 105.0 | 131.6 | 132.3 | 77.6 | open at slow and slow_hot |
+| gate excursion after TRIG falls, over VDD | at most 0.25 | 0.00001 | 0.00000 | 0.00001 | 0.00004 | met |
+| the same with 5 ns TRIG edges | at most 0.25 | 0.0011 | 0.0015 | 0.0011 | 0.0018 | met |
+| vgc 50 ns after bias_en, from settled (%) | at most 10 | 0.3 | 8.6 | 6.6 | 0.7 | met |
+| middle node at rest (V) | at most 1.05 | 0.98 | 0.92 | 0.96 | 0.92 | met |
+| tx_bias current from VDD awake (uA) | at most 12 | 5.9 | 5.1 | 4.7 | 7.0 | met |
+| tx_bias current from VCAS awake (uA) | at most 5 | 2.9 | 0.7 | 2.6 | 3.8 | met |
+| optimum load of the stack (ohm) | 2 to 60 | 9.53 | no value | 46.65 | | open at slow |
+| Bode-Fano fractional bandwidth with C1 | at least 1.095 | 3.12 | no value | 0.64 | | open |
+| switch gate rise, drawn core alone (ps) | at most 75 | 46.7 | 65.1 | 66.8 | 36.6 | met |
+| switch gate fall, drawn core alone (ps) | at most 75 | 48.2 | 66.6 | 64.0 | 49.0 | met |
 
-| bench | runs | CPU (min) |
-|---|---|---|
-| pulse | 3 | 4.0 |
-| shaper | 123 | 6.8 |
-| energy | 1 | 4.7 |
-| wakeup | 3 | 4.9 |
-| sleep | 3 | 3.1 |
-| sweep | 2 | 0.8 |
-| fano | 2 | 0.8 |
+The drawn core passes the kit's DRC, matches its schematic in LVS and extracts with 86192 um2 of area; its planted
+layout fault (a missing via on the switch gate riser) is caught by LVS, and the configuration ends in SIGNOFF PASS. The
+configuration of the whole macro ends in SIGNOFF FAIL only on rows and parts that `signoff/pending` lists, with the
+reasons there. The wider gate pulse at the slow corners, which breaks the width row, is also what gives 1.84 V at
+slow_hot; the short stack bench with a 94 ps gate pulse gives 1.56 V there (see the note on the stack and network search).
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 353 s of wall time on 8 cores (2026-12-22, exit 0, 131 tests passed, SIGNOFF OPEN).
+![tx_pa_core drawn](doc/figures/pa_core_layout.png)
+
+The picture of the drawn core is generated by `make doc/figures/pa_core_layout.png` (layout/plot.py) from the GDS that
+`make layout` writes. The driver's stage 5 and inverter 6 sit on the left under the driver's decoupling, the switch
+stack in two halves mirrored about the drain bus on the right, with C1 to C3 above it and the sink and the sleep hold
+at the right end.
+
+CPU time of the runs, one thread per ngspice run: the whole macro's configuration took 523 s of wall time on 8 cores
+and the core's 28 s. The last run of `.ci/run` on a fresh clone is recorded below.
 
 ## Running
 
@@ -76,9 +97,11 @@ this repository). Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | command | what it does |
 |---|---|
-| `make` | synthesises the sequencer onto the kit's standard cells and writes its transistor netlist |
+| `make` | synthesises the sequencer onto the kit's standard cells, draws tx_pa_core, extracts it with Magic through `signoff extract` and joins its fingers into the schematic's instances |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
-| `make enfall` | sweeps TRIG across the fall of EN at the slow and fast corners (outside CI) |
+| `make layout`, `make extract` | the drawing and the extraction alone; `make doc/figures/pa_core_layout.png` draws the layout's picture |
+| `make search` | searches the network on the short stack bench at four corners (outside CI) |
+| `make findings` | the review cases outside CI: `crossings`, `no-bias`, `leads-doubled`, `short-enable`, `idle-pulse` and `enfall`, each into build/outside (use `make -k`, since a run whose row misses exits non-zero) |
 
 `.ci/run` installs the packages that these need and runs `make test`. Open items are listed in `signoff/pending`, which CI
 prints.
@@ -88,8 +111,11 @@ prints.
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a block, the top level `rieta_tx` and the lumped coil models |
+| layout/ | the drawing of tx_pa_core (klayout.db and the kit's PCells), the configuration that extracts it, and the picture's script |
+| scripts/ | the sequencer's netlist writer and the finger joiner of the extraction |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks and the command benches for the optimum load and the Bode-Fano estimate |
+| benches/ | ngspice decks, the command benches (optimum load, Bode-Fano estimate, match, short stack bench and its search) and the configuration of the runs outside CI |
 | measure/ | the measurements that the benches' scripts run, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures and the layout's picture |
+| tests/ | the measurement tests and the planted faults |
