@@ -45,7 +45,7 @@ outside CI, and its result is given here with its corners.
      - An EN low pulse shorter than one clock period leaves the synchroniser high, so trig_en returns at the next
        edge while the bias is still settling, and a clock gate on the synchronised EN would never reopen.
      - EN low resets the synchroniser, the counter and trig_en asynchronously, and the clock gate takes the raw EN.
-     - wakeup bench with a 15 ns low pulse on EN (``make short-enable``): SHORT_EN; seq_bench cases (*not run yet*:
+     - wakeup bench with a 15 ns low pulse on EN (``make short-enable``): 126.0 ns at tt and 126.6 ns at slow from the last rise of EN to the first settled pulse, against 116.0 and 116.6 ns without the short pulse, so the count restarted and no pulse came early (extracted core); seq_bench cases (*not run yet*:
        the logic bench is not built, listed)
    * - R5
      - low
@@ -78,7 +78,7 @@ outside CI, and its result is given here with its corners.
        wires of the top level hide.
      - rieta_tx carries an estimated series L and R on each coil port and on the decoupling connection, counted in
        the network search.
-     - pulse bench with the estimated leads (CI); the leads doubled (``make leads-doubled``): LEADS
+     - pulse bench with the estimated leads (CI); the leads doubled (``make leads-doubled``): tt 2.33 V and 92.3 % in band, slow_hot 1.81 V and 90.8 %, against 2.44 V and 1.84 V with the leads as estimated (extracted core)
    * - R10
      - medium
      - A thick-oxide MOS decoupling capacitor gated at 1.08 V is resistive at the pulse's frequency at the slow
@@ -91,7 +91,7 @@ outside CI, and its result is given here with its corners.
      - With no bias current the starved delay never ends the pulse, so the switch stays on while TRIG is high and the
        drain rings far above 3.3 V at turn-off.
      - The starved pull-down has a weak fixed leg, and bias_en is EN or trig_en.
-     - pulse bench with IREF at zero and enfall bench with TRIG 30 ps before EN falls (``make no-bias``): NOBIAS
+     - pulse bench with IREF at zero and enfall bench with TRIG 30 ps before EN falls (``make no-bias``): with IREF at zero a pulse still formed and ended, with 2.31 V and 76 % in band at slow and 2.71 V at fast; the cascode peaked at 1.63 V at slow and 2.02 V at fast, within 3.3 V, and M1 at 1.09 and 1.06 V (extracted core); the gate width with IREF at zero was 263 ps at slow on the schematic, over the 200 ps bound (listed); with TRIG 30 ps before EN falls the gate was on for 130 ps at slow and 78 ps at fast, as a normal pulse, and the cascode peaked at 1.35 and 1.69 V
    * - R12
      - medium
      - A reference mirror fed from the macro's own VDD adds its 10 uA leg to the sleep current.
@@ -138,7 +138,7 @@ outside CI, and its result is given here with its corners.
      - A thick-oxide sink of about 9 uA on the middle node while awake, with the replica at the sink's current
        density.
      - row bias_mid_rest (met: 0.92 to 0.98 V); pulse bench after 1 us awake and idle at fast (``make idle-pulse``):
-       IDLE
+       the middle node rested at 0.901 V and M1 peaked at 0.997 V, with 2.27 V at the output (extracted core)
    * - R19
      - high
      - A doubled M2 draws enough gate charge to droop vgc, and the stack needs more than width alone for 1.75 V at
@@ -158,7 +158,7 @@ outside CI, and its result is given here with its corners.
        reset path and a flop, so the starved delay has no current to end the pulse.
      - tx_bias delays its power-down after bias_en falls, and the weak fixed leg bounds the width in any case.
      - TRIG swept across the fall of EN (``make enfall``, slow and fast, TRIG 0.1 ns before to 1 ns after the fall):
-       ENFALL
+       triggers up to 0.2 ns after the fall at slow and 0.05 ns at fast fired a normal pulse (gate above VDD/2 for 128 to 130 ps at slow and 78 ps at fast, as without the fall) and later ones were blocked; no pulse was stretched, and the cascode peaked at 1.35 V at slow and 1.69 V at fast (extracted core)
    * - D1
      - high
      - L1's current sagged the shared supply by about 0.2 V during the pulse, so the switch gate did not reach 90 %

@@ -1,7 +1,7 @@
 # Rieta
 
 Rieta is an impulse-radio UWB pulse-generator hard macro on IHP SG13G2 for a short-range radar that senses vital signs and
-fine movement. A rising edge on TRIG fires one pulse of about 0.3 ns into a 50 ohm antenna port, with a peak-to-peak swing
+fine movement. A rising edge on TRIG fires one pulse of about 0.4 ns into a 50 ohm antenna port, with a peak-to-peak swing
 above the 1.2 V supply. The swing comes from wideband passive amplification. A thin-oxide switch under a thick-oxide cascode
 pulls the drain low for one 90 ps trapezoid, and the drain's parallel L1-C1 load is absorbed into a two-section bandpass
 network that is designed for both states of the switch, so the energy left in L1 after turn-off also reaches the load
