@@ -15,4 +15,4 @@ build/rieta_seq.spice: build/rieta_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(SEQ_CELLS_SPICE) $@
 
 test-measure:
-	$(PYTHON) -m pytest -q $(wildcard tests/test_measure*.py)
+	$(PYTHON) -m pytest -q $(wildcard tests/test_*.py)

@@ -76,7 +76,7 @@ def merge(lines, schematic):
             raise ValueError(f"expected single fingers from the extraction: {line.strip()}")
         key = key_of(drain, gate, source, bulk, model, params["l"])
         group = groups.setdefault(key, {"fingers": [], "model": model, "length": params["l"], "ends": (drain, source)})
-        group["fingers"].append({name: number(params.get(name, "0")) for name in SUMMED})
+        group["fingers"].append({field: number(params.get(field, "0")) for field in SUMMED})
 
     out, placed, count = [], False, 0
     for line in kept:
@@ -93,7 +93,7 @@ def merge(lines, schematic):
                 for fingers_here in counts:
                     chunk = fingers[start:start + fingers_here]
                     start += fingers_here
-                    sizes = " ".join(f"{name}={sum(f[name] for f in chunk):.6g}" for name in SUMMED)
+                    sizes = " ".join(f"{field}={sum(finger[field] for finger in chunk):.6g}" for field in SUMMED)
                     drain, source = group["ends"]
                     out.append(f"XM{count} {drain} {key[1]} {source} {key[2]} {group['model']} "
                                f"l={group['length']} ng={len(chunk)} {sizes}")
