@@ -102,8 +102,8 @@ the time from its deck being written to its last file being written (fault runs 
 | sweep | 3 | 0.6 |
 | fano | 3 | 0.6 |
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 562 s of wall time on 8 cores (2026-12-23, exit 0,
-170 tests passed, SIGNOFF PASS for pa_core in 28 s and SIGNOFF OPEN for rieta), and its figures equal the tables above.
+The last run of `.ci/run` on a fresh clone with an empty HOME took 590 s of wall time on 8 cores (2026-12-23, exit 0,
+176 tests passed, SIGNOFF PASS for pa_core and SIGNOFF OPEN for rieta), and its figures equal the tables above.
 
 ## Running
 
