@@ -17,10 +17,10 @@ EDGE_PS = 30.0
 START_PS = 100.0
 STOP_PS = 1500.0  # the choke's current decays into 60 ohm over about 2 ns
 CALIBRATION_LOAD_OHM = 10
-CALIBRATION_STOP_PS = 700.0
-CALIBRATION_STEPS = 6
+CALIBRATION_STOP_PS = 1000.0  # the late edge crosses the taper by about 600 ps at slow with the widest spacing
+CALIBRATION_STEPS = 7
+FULL_TOP = 0.9
 SPACING_RANGE_PS = (40.0, 250.0)
-STEP_DRIVERS = 6
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -68,14 +68,18 @@ def stack_deck(env, spacing_ps, loads_ohm, title, stop_ps=STOP_PS):
         f"vearly early_in 0 pwl(0 {vdd} {early}p {vdd} {early + EDGE_PS}p 0)",
         f"vlate late_in 0 pwl(0 0 {late}p 0 {late + EDGE_PS}p {vdd})",
         "",
-        "* early rises and late falls, each through a bank of kit inverters",
+        "* early rises and late falls, each through a kit inverter and the transmitter's own taper",
+        "xearly early_step early_in vdd 0 sg13g2_inv_4",
+        "xlate late_step late_in vdd 0 sg13g2_inv_4",
+        "xtaper vdrv 0 early_step late_step early late tx_driver",
+        "",
+        "* the taper, combiner and inverter 6 on the transmitter's own switched and decoupled supply",
+        "xsupply vdd 0 vdd vdrv tx_supply",
     ]
-    lines += [f"xearly{k} early early_in vdd 0 sg13g2_inv_16" for k in range(1, STEP_DRIVERS + 1)]
-    lines += [f"xlate{k} late late_in vdd 0 sg13g2_inv_16" for k in range(1, STEP_DRIVERS + 1)]
     lines += [
         "",
         "* sink off, c2 and c3 shorted",
-        "xstack vdd 0 early late vgc 0 d 0 0 tx_pa_core",
+        "xstack vdrv 0 early late vgc 0 d 0 0 tx_pa_core",
         "",
         "* rf choke and dc block, far outside the band",
         "* A block of 10 nF at tt, or 1 nF at slow_hot, holds the time step near 0.1 ps from the operating point on,",
@@ -138,30 +142,42 @@ def parse_results(body, loads_ohm, stop_ps=STOP_PS):
     return results
 
 
-def gate_width_ps(env, spacing_ps, index):
+def gate_pulse(env, spacing_ps, index):
+    """Width in ps and top in volts of the switch gate pulse; a pulse that died on the way has width 0."""
     deck = stack_deck(env, spacing_ps, (CALIBRATION_LOAD_OHM,), "switch gate width", CALIBRATION_STOP_PS)
     body = run_ngspice(env["dir"], f"calibrate{index}", deck)
-    width, _ = parse_results(body, (CALIBRATION_LOAD_OHM,), CALIBRATION_STOP_PS)[float(CALIBRATION_LOAD_OHM)]
-    # no gate width means the pulse died on the way to the switch gate
-    return width * 1e12 if width else 0.0
+    width, top = parse_results(body, (CALIBRATION_LOAD_OHM,), CALIBRATION_STOP_PS)[float(CALIBRATION_LOAD_OHM)]
+    if top is None:
+        raise BenchError(f"the gate top measure failed at {spacing_ps:.1f} ps between the steps")
+    return (width * 1e12 if width else 0.0), top
 
 
 def calibrate(env):
-    """Step spacing that gives 90 ps at the switch gate; the gate width rises with the spacing."""
+    """Narrowest step spacing whose gate pulse is whole (top at 90 % of VDD) and at least 90 ps wide.
+
+    At the slow corners the combiner and inverter 6 need more than 90 ps to bring the gate to its top,
+    as they do in the transmitter, so there the top and not the width sets the spacing.
+    """
+    floor = FULL_TOP * env["vdd"]
+
+    def whole(width, top):
+        return width >= GATE_WIDTH_PS and top >= floor
+
     low, high = SPACING_RANGE_PS
-    width_low, width_high = 0.0, gate_width_ps(env, high, 0)
-    if width_high < GATE_WIDTH_PS:
-        raise BenchError(f"even {high} ps between the steps gives less than {GATE_WIDTH_PS} ps at the switch gate")
+    width_low, top_low = 0.0, 0.0
+    width_high, top_high = gate_pulse(env, high, 0)
+    if not whole(width_high, top_high):
+        raise BenchError(f"even {high} ps between the steps gives no whole {GATE_WIDTH_PS} ps pulse at the switch gate")
     for step in range(1, CALIBRATION_STEPS + 1):
         middle = 0.5 * (low + high)
-        width = gate_width_ps(env, middle, step)
-        if width < GATE_WIDTH_PS:
-            low, width_low = middle, width
-        else:
+        width, top = gate_pulse(env, middle, step)
+        if whole(width, top):
             high, width_high = middle, width
+        else:
+            low, width_low, top_low = middle, width, top
 
-    # a gate pulse that dies on the way has no width, so interpolate only inside a bracket that has one
-    if width_low <= 0:
+    # interpolate only where the width alone bounds the bracket
+    if width_low <= 0 or top_low < floor:
         return high
     return low + (high - low) * (GATE_WIDTH_PS - width_low) / (width_high - width_low)
 
