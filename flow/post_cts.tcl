@@ -1,0 +1,5 @@
+# SDC_FILE is no longer set at this step
+set ::clock_tree_built 1
+source $::env(SEQ_SDC)
+repair_timing_helper
+detailed_placement
