@@ -16,3 +16,15 @@ build/rieta_seq.spice: build/rieta_seq.json scripts/seq_netlist.py
 
 test-measure:
 	$(PYTHON) -m pytest -q $(wildcard tests/test_*.py)
+
+# sequencer bench around the model, reset test and stock flow, each in its own folder under build
+.PHONY: seq-bench seq-reset seq-flow
+
+seq-bench: build/rieta_tx.osdi
+	$(PYTHON) -m benches.seq_bench --out build/seq_bench
+
+seq-reset: build/rieta_seq.json
+	$(PYTHON) -m benches.seq_reset --out build/seq_reset
+
+seq-flow:
+	$(PYTHON) -m benches.seq_flow --out build/seq_flow
