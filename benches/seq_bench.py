@@ -190,8 +190,9 @@ def simulate(folder, name, case):
     text = log.read_text(errors="replace")
     if status.returncode != 0:
         raise BenchError(f"ngspice exited with {status.returncode} on {name}, see {log}")
-    if re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"ngspice reported an error on {name}, see {log}")
+    # a d_cosim that loads no design only warns and leaves its outputs low
+    if re.search(r"^\s*error|unable to open|could not|mismatched xspice/co-simulator", text, re.I | re.M):
+        raise BenchError(f"ngspice or d_cosim reported a problem on {name}, see {log}")
     t, columns = read_wrdata(folder / f"{name}.dat", len(SIGNALS))
     if t[-1] < case["stop"] * 0.999:
         raise BenchError(f"{name} stopped at {t[-1] * 1e9:.1f} ns of {case['stop'] * 1e9:.1f} ns")
