@@ -49,7 +49,7 @@ All from the RTL and the kit's cell models, or from the routed layout for the fl
 | | hold_slack_ns (fast) | 0.101 |
 | | violations (routing 0, antenna 0) | 0 |
 
-`signoff sim signoff/rieta.toml seq_bench -j 1 --out build/seq-run` gave failures=0, and the same for seq_reset (into build/seq-run-reset) gave unknown_outputs=0 and for seq_flow (into build/seq-run-flow) setup_slack_ns=4.288, hold_slack_ns=0.1011 and violations=0. The flow takes about 55 s of wall time, the bench 3 s and the reset test 1 s. The model in these runs was the model file of the parallel model work at the time, built with OpenVAF, whose pulses gave 2.14 V into 50 ohm.
+`signoff sim signoff/rieta.toml seq_bench -j 1 --out build/seq-run` gave failures=0, and the same for seq_reset (into build/seq-run-reset) gave unknown_outputs=0 and for seq_flow (into build/seq-run-flow) setup_slack_ns=4.288, hold_slack_ns=0.1011 and violations=0. The flow takes about 55 s of wall time, the bench 3 s and the reset test 1 s. The model in these runs was a working copy of model/rieta_tx.va at its default parameters, not yet on this branch, built with OpenVAF. Its pulses gave 2.14 V into 50 ohm, and a later revision with the cascode and its middle node gave 1.00 V and again 0 failures. The bench needs only pulses above half of VDD.
 
 The planted fault tests/faults/seq_count_one_short.patch compares the count one short. Applied to a copy of the project, seq_bench gave 66 failures, with trig_en, RDY and the pending pulse 25 ns early in every case. A clear that misses EN, tried the same way and not kept, gave 42 failures.
 
