@@ -38,7 +38,7 @@ xp_lc lc lb VCAS VCAS sg13_hv_pmos w=8u l=0.45u
 
 * wake-up boost window
 * dly rises through the resistor and is cleared at once in sleep, so a short sleep still gives a whole window.
-xr_dly en dly VSS rhigh w=0.5u l=45u b=0
+xr_dly en dly VSS rppd w=0.5u l=190u b=0  ; rppd as the pull-up resistor, so the window and the charge follow one resistor corner
 xc_dly dly VSS cap_cmim w=14u l=14u
 xn_dclr dly enb VSS VSS sg13_hv_nmos w=1u l=0.45u
 xn_dlyb dlyb dly VSS VSS sg13_hv_nmos w=1u l=0.45u
