@@ -3,10 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test signoff clean enfall search
 
-all: seq extract
+all: seq extract model
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/model.mk
 
 test: all test-measure signoff
 
