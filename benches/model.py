@@ -49,6 +49,15 @@ REFERENCE_MIRROR = [
 ]
 
 
+def simulate(env, name, deck, count, stop):
+    """Run a deck that writes NAME.dat, and read it back; a record that ends early is a failed run."""
+    run_ngspice(env["dir"], name, deck)
+    t, columns = read_wrdata(env["dir"] / f"{name}.dat", count)
+    if t[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"the {name} run ends at {t[-1]:.4g}, short of {stop:.4g}")
+    return t, columns
+
+
 def header_parameters(path):
     """Names that the corner's header sets with .param."""
     names = set()
@@ -131,8 +140,11 @@ def stack_dc_deck(env, parameters):
 def stack_dc(env):
     """Switch and cascode fitted on their own from the dc sweep, with the middle node read across the stack."""
     columns = [[], [], [], [], []]
+    top = DRAIN_TOP_SHARE * env["vdd"]
     for index in range(len(GATE_SHARES)):
         drain, values = read_wrdata(env["dir"] / f"dc{index}.dat", 4)
+        if drain[-1] < top - DRAIN_STEP_V:
+            raise BenchError(f"the dc sweep {index} stops at {drain[-1]:.3f} V, short of {top:.3f} V")
         for column, value in zip(columns, (drain, *values)):
             column.extend(value)
     drain, current, gate, middle, cascode_gate = (np.array(column) for column in columns)
@@ -194,8 +206,8 @@ def turnoff_capacitances(env, parameters, netlist_text, current):
     units = drain_capacitors(netlist_text)
     if not units:
         raise BenchError("no cap_cmim between D and VSS in tx_pa_core, so c1 cannot be separated")
-    run_ngspice(env["dir"], "turnoff", turnoff_deck(env, parameters, current, units))
-    t, (drain, _, copy, copy_current) = read_wrdata(env["dir"] / "turnoff.dat", 4)
+    t, (drain, _, copy, copy_current) = simulate(env, "turnoff", turnoff_deck(env, parameters, current, units), 4,
+                                                 TURNOFF_STOP_S)
     vdd = env["vdd"]
     c1 = ramp_capacitance(t, copy, -copy_current, 0.25 * vdd, 1.75 * vdd)
     high = ramp_capacitance(t, drain, current, vdd, 2 * vdd) - c1
@@ -262,7 +274,7 @@ def passive_lines(top_text, netlist_text):
 
 
 def shifted_trigger(circuit, start):
-    """The pulse bench's trigger source, moved so that its rising edge starts at `start`."""
+    """The pulse bench's trigger source moved so that its rising edge starts at `start`, and the shift."""
     line = next((line for line in circuit if line.lower().startswith("vtrig ")), None)
     if line is None:
         raise BenchError(f"{PULSE_DECK.name} has no vtrig source")
@@ -277,7 +289,7 @@ def shifted_trigger(circuit, start):
         raise BenchError("the trigger source has no edge")
     offset = start - seconds[rise - 1]
     points = [f"0 {levels[0]}"] + [f"{seconds[k] + offset:.6g} {levels[k]}" for k in range(rise - 1, len(seconds))]
-    return f"{line[:match.start()]}pwl({' '.join(points)}){line[match.end():]}"
+    return f"{line[:match.start()]}pwl({' '.join(points)}){line[match.end():]}", offset
 
 
 def spice_number(word):
@@ -311,7 +323,7 @@ def model_deck(env, parameters, passives, trigger, card, stop):
         "nstack VDD VSS trig_pin trig_en d rieta_stack",
         card,
         "",
-        "* network, decoupling and load as at the top level",
+        "* network, decoupling and load as at the top level, with tx_decap's cascode-gate side held at vcas",
         "vvgc vgc VSS {vcas}",
         *passives,
         "rload OUT VSS 50",
@@ -332,13 +344,13 @@ def model_card(values):
     return ".model rieta_stack rieta_tx_va " + " ".join(f"{name}={value:.6g}" for name, value in values.items())
 
 
-def pulse_figures(path, vdd):
-    """Trigger edge, Vpp and the pulse's window of one record, and the gate's timing."""
-    t, (trig, out, ground, gate) = read_wrdata(path, 4)
+def pulse_figures(t, columns, vdd):
+    """Vpp and the pulse's window from the trigger edge to the record's end, and the gate's timing."""
+    trig, out, ground, gate = columns
     timing = gate_timing(t, trig, gate - ground, vdd)
     edge = rising_edges(t, trig)[-1]
     start, end = edge - LEAD, t[-1]
-    return vpp(t, out, start, end), window(t, out, start, end), timing, end - edge
+    return vpp(t, out, start, end), window(t, out, start, end), timing
 
 
 def main():
@@ -352,8 +364,9 @@ def main():
         switch, cascode, vgc, largest = stack_dc(env)
         cd, cmid, c1 = turnoff_capacitances(env, parameters, netlist_text, TURNOFF_SHARE * largest)
 
-        run_ngspice(env["dir"], "transistors", transistor_deck(env, circuit, parameters, tran))
-        vpp_transistors, _, timing, after_edge = pulse_figures(env["dir"] / "transistors.dat", env["vdd"])
+        stop = spice_number(tran.split()[2])
+        t, columns = simulate(env, "transistors", transistor_deck(env, circuit, parameters, tran), 4, stop)
+        vpp_transistors, _, timing = pulse_figures(t, columns, env["vdd"])
 
         values = {
             "g": switch.g, "isat": switch.isat, "vth": switch.vth, "alpha": switch.alpha,
@@ -363,10 +376,11 @@ def main():
             "t_delay": timing.delay, "t_window": timing.window, "t_rise": timing.rise, "t_fall": timing.fall,
         }
         passives = passive_lines(TOP_LEVEL.read_text(), netlist_text)
-        trigger = shifted_trigger(circuit, MODEL_TRIGGER_S)
-        stop = MODEL_TRIGGER_S + after_edge
-        run_ngspice(env["dir"], "model", model_deck(env, parameters, passives, trigger, model_card(values), stop))
-        vpp_model, (times, pulse), model_timing, _ = pulse_figures(env["dir"] / "model.dat", env["vdd"])
+        trigger, shift = shifted_trigger(circuit, MODEL_TRIGGER_S)
+        stop += shift
+        t, columns = simulate(env, "model", model_deck(env, parameters, passives, trigger, model_card(values), stop), 4,
+                              stop)
+        vpp_model, (times, pulse), model_timing = pulse_figures(t, columns, env["vdd"])
         _, _, psd_max = psd_lines_dbm_per_mhz(times, pulse)
         error = vpp_error_pct(vpp_model, vpp_transistors)
     except (BenchError, ValueError, OSError) as failure:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.model import fit_stack, gate_timing, stack_current, vpp_error_pct
+from measure.model import fit_stack, gate_timing, ramp_capacitance, stack_current, vpp_error_pct
 
 VDD = 1.2
 TRUE = {"g": 0.9, "isat": 0.3, "vth": 0.5, "alpha": 1.3}
@@ -58,15 +58,30 @@ def test_fit_tells_conductance_from_limit(g, isat):
     assert fit.isat == pytest.approx(isat, rel=1e-2)
 
 
-@pytest.mark.parametrize("case", ["nan", "short", "one level", "no current", "reversed", "noise", "lengths"])
+def test_fit_of_a_cascode_on_its_own_gate_scale():
+    vgc = 1.65
+    values = {"g": 1.3, "isat": 0.5, "vth": 0.8, "alpha": 1.7}
+    middle = np.repeat([0.0, 0.2, 0.4, 0.55, 0.7], 60)
+    across = np.tile(np.arange(0, 1.2, 0.02), 5)
+    current = stack_current(across, vgc - middle, vgc, **values)
+    fit = fit_stack(across, vgc - middle, current, vgc)
+    assert fit.g == pytest.approx(1.3, rel=1e-3)
+    assert fit.vth == pytest.approx(0.8, abs=2e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "one level", "bad scale", "no current", "reversed", "noise",
+                                  "lengths"])
 def test_fit_rejects_bad_sweeps(case):
     drain, gate, current = sweep()
+    arguments = {"full_gate": VDD}
     if case == "nan":
         current[7] = np.nan
     elif case == "short":
         drain, gate, current = drain[:5], gate[:5], current[:5]
     elif case == "one level":
         gate = np.full_like(gate, VDD)
+    elif case == "bad scale":
+        arguments = {"full_gate": 0.0}
     elif case == "no current":
         current = np.zeros_like(current)
     elif case == "reversed":
@@ -76,7 +91,7 @@ def test_fit_rejects_bad_sweeps(case):
     else:
         current = current[:-1]
     with pytest.raises(ValueError):
-        fit_stack(drain, gate, current, VDD)
+        fit_stack(drain, gate, current, **arguments)
 
 
 # gate timing
@@ -114,6 +129,60 @@ def test_timing_rejects_bad_records(case):
         trig = trig[:-1]
     with pytest.raises(ValueError):
         gate_timing(t, trig, gate, VDD)
+
+
+# capacitance from a rise
+
+def charged(capacitances=(6e-12, 2e-12), knee=0.6, current=0.15, step=0.1e-12):
+    """A node charged by a constant current, its capacitance changing at the knee."""
+    below, above = capacitances
+    t_knee = below * knee / current
+    t = np.arange(0, t_knee + above * 2.0 / current, step)
+    v = np.where(t < t_knee, current * t / below, knee + current * (t - t_knee) / above)
+    return t, v
+
+
+@pytest.mark.parametrize("capacitances", [(6e-12, 2e-12), (2e-12, 6e-12)])
+def test_capacitance_on_each_side_of_the_knee(capacitances):
+    t, v = charged(capacitances)
+    assert ramp_capacitance(t, v, 0.15, 0.1, 0.5) == pytest.approx(capacitances[0], rel=1e-3)
+    assert ramp_capacitance(t, v, 0.15, 1.2, 2.4) == pytest.approx(capacitances[1], rel=1e-3)
+    assert ramp_capacitance(t, v, 0.15, 0.3, 0.9) == pytest.approx(
+        (0.3 * capacitances[0] + 0.3 * capacitances[1]) / 0.6, rel=1e-3)
+
+
+def test_capacitance_from_a_current_record():
+    t = np.arange(0, 400e-12, 0.5e-12)
+    v = np.interp(t, [100e-12, 300e-12], [0, 2.4])
+    current = np.where((t > 100e-12) & (t < 300e-12), 60e-15 * 2.4 / 200e-12, 0.0)
+    assert ramp_capacitance(t, v, current, 0.3, 2.1) == pytest.approx(60e-15, rel=1e-3)
+
+
+def test_capacitance_takes_the_last_start_before_the_top():
+    t = np.arange(0, 1e-9, 0.5e-12)
+    v = np.interp(t, [0, 100e-12, 200e-12, 300e-12, 400e-12, 500e-12, 600e-12],
+                  [0, 0.8, 0.0, 0.0, 2.0, 0.0, 2.0])
+    assert ramp_capacitance(t, v, 0.1, 0.5, 1.5) == pytest.approx(0.1 * 50e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["no rise", "starts high", "reversed levels", "no current", "nan", "lengths"])
+def test_capacitance_rejects_bad_input(case):
+    t, v = charged()
+    current, low, high = 0.15, 0.1, 0.5
+    if case == "no rise":
+        high = 5.0
+    elif case == "starts high":
+        v = v + 1.0
+    elif case == "reversed levels":
+        low, high = high, low
+    elif case == "no current":
+        current = 0.0
+    elif case == "nan":
+        v[50] = np.nan
+    else:
+        current = np.full(t.size - 1, 0.15)
+    with pytest.raises(ValueError):
+        ramp_capacitance(t, v, current, low, high)
 
 
 # vpp error
