@@ -32,19 +32,21 @@ def softplus(x, scale=DRIVE_SMOOTH):
     return scale * np.logaddexp(0.0, np.asarray(x, dtype=float) / scale)
 
 
-def stack_current(drain, gate, vdd, g, isat, vth, alpha):
-    """Current of the model's stack, I = g V / sqrt(1 + (g V / Isat)^2), with g and Isat set by the gate drive."""
-    drive = softplus(np.asarray(gate, dtype=float) - vth) / softplus(vdd - vth)
+def stack_current(voltage, gate, full_gate, g, isat, vth, alpha):
+    """Current of the switch or the cascode in the model, I = g V / sqrt(1 + (g V / Isat)^2), with g and Isat
+    scaled by the gate drive, which is one at full_gate."""
+    drive = softplus(np.asarray(gate, dtype=float) - vth) / softplus(full_gate - vth)
     conductance = g * drive
     limit = isat * drive**alpha
-    drain = np.asarray(drain, dtype=float)
-    return conductance * drain / np.sqrt(1 + (conductance * drain / limit) ** 2)
+    voltage = np.asarray(voltage, dtype=float)
+    return conductance * voltage / np.sqrt(1 + (conductance * voltage / limit) ** 2)
 
 
 def fit_stack(drain, gate, current, full_gate):
-    """g, Isat, threshold and exponent of one device from DC points (drain, gate, current), full_gate setting the drive's scale.
+    """g, Isat, threshold and exponent of one device from DC points (voltage across it, gate, current).
 
-    The fit is judged by its rms error over the largest current; past FIT_RMS_LIMIT it fails.
+    full_gate is the gate level of full drive. The fit fails past FIT_RMS_LIMIT, its rms error over the
+    largest current.
     """
     drain, gate, current = (np.asarray(values, dtype=float) for values in (drain, gate, current))
     if drain.ndim != 1 or drain.shape != gate.shape or drain.shape != current.shape:

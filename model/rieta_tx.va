@@ -35,6 +35,8 @@ module rieta_tx_va(vdd, vss, trig, trig_en, d);
     localparam real step_width = 5e-4;
     localparam real input_width = 0.02;
     localparam real drive_smooth = 0.04;
+    localparam real reset_speedup = 20;
+    localparam real reset_width = 0.02;
 
     real supply, armed, fired, gated;
     real tau_rise, tau_fall, tau_early, tau_late;
@@ -73,10 +75,10 @@ module rieta_tx_va(vdd, vss, trig, trig_en, d);
         tau_early = max(t_delay - ln(2) * tau_rise, 1e-12);
         tau_late = max(t_delay + t_window - ln(2) * tau_fall, 2e-12);
 
-        // early and late steps
-        I(early_lag) <+ V(early_lag) - gated;
+        // early and late steps; the lags discharge fast once the trigger falls, so the next trigger starts from rest
+        I(early_lag) <+ (V(early_lag) - gated) * (1 + reset_speedup * logistic((V(early_lag) - gated) / reset_width));
         I(early_lag) <+ tau_early * ddt(V(early_lag));
-        I(late_lag) <+ V(late_lag) - gated;
+        I(late_lag) <+ (V(late_lag) - gated) * (1 + reset_speedup * logistic((V(late_lag) - gated) / reset_width));
         I(late_lag) <+ tau_late * ddt(V(late_lag));
         early_step = logistic((V(early_lag) - threshold) / step_width);
         late_step = logistic((V(late_lag) - threshold) / step_width);
@@ -86,12 +88,13 @@ module rieta_tx_va(vdd, vss, trig, trig_en, d);
         I(early_edge) <+ tau_rise * ddt(V(early_edge));
         I(late_edge) <+ V(late_edge) - late_step;
         I(late_edge) <+ tau_fall * ddt(V(late_edge));
-        V(gate) <+ supply * V(early_edge) * (1 - V(late_edge));
+        V(gate, vss) <+ supply * V(early_edge) * (1 - V(late_edge));
 
         // switch and cascode, each a self-limiting conductance
-        drive = softplus(V(gate) - vth, drive_smooth) / softplus(supply - vth, drive_smooth);
+        drive = softplus(V(gate, vss) - vth, drive_smooth) / softplus(supply - vth, drive_smooth);
         I(mid, vss) <+ limited(g * drive, isat * pow(drive, alpha), V(mid, vss));
-        drive_cascode = softplus(vgc - V(mid, vss) - vth_cascode, drive_smooth) / softplus(vgc - vth_cascode, drive_smooth);
+        drive_cascode = softplus(vgc - V(mid, vss) - vth_cascode, drive_smooth)
+            / softplus(vgc - vth_cascode, drive_smooth);
         I(d, mid) <+ limited(g_cascode * drive_cascode, isat_cascode * pow(drive_cascode, alpha_cascode), V(d, mid));
 
         I(d, vss) <+ cd * ddt(V(d, vss));

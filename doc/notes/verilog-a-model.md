@@ -18,7 +18,7 @@ The early and the late step each come from a first-order lag of s, τe dx/dt = s
     v(gate) = v(vdd) E (1 − L)
     τe = t_delay − τr ln 2,   τl = t_delay + t_window − τf ln 2
 
-The shaped edges then cross half height at t_delay and t_delay + t_window after the trigger crosses v(vdd)/2. On the trigger's fall the early step returns first, so no second pulse forms.
+The shaped edges then cross half height at t_delay and t_delay + t_window after the trigger crosses v(vdd)/2. Once the trigger falls, both lags discharge 21 times faster, so the early step returns first and no second pulse forms, and a trigger 1 ns later starts again from rest.
 
 The switch and the cascode are each a gate-controlled conductance that limits its own current, with the middle node between them:
 
@@ -47,13 +47,13 @@ The bench then runs the whole rieta_tx as benches/pulse.sp does (that deck's cir
 
 ## Results
 
-`signoff sim signoff/rieta.toml model --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/model-corners`, on the commit that adds this note. The transistor figures come from the whole transmitter with the extracted tx_pa_core and the other blocks as schematics, and the model figures from the model on the network above. The run took 9.0 CPU minutes for the four corners, most of it in the transistor pulse run.
+`signoff sim signoff/rieta.toml model --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/model-corners`, on the commit that adds this note. The transistor figures come from the whole transmitter with the extracted tx_pa_core and the other blocks as schematics, and the model figures from the model on the network above. The run took 8.8 CPU minutes for the four corners, most of it in the transistor pulse run.
 
 | figure | source | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| Vpp (V) | model | 2.505 | 2.217 | 1.964 | 2.495 |
+| Vpp (V) | model | 2.506 | 2.217 | 1.963 | 2.495 |
 | Vpp (V) | transistors, extracted core | 2.442 | 2.171 | 1.837 | 2.284 |
-| Vpp error (%) | model against transistors | 2.60 | 2.12 | 6.87 | 9.25 |
+| Vpp error (%) | model against transistors | 2.61 | 2.12 | 6.82 | 9.25 |
 | highest PSD line (dBm/MHz) | model | −59.03 | −60.28 | −61.17 | −59.63 |
 | g (S) | DC fit, extracted core | 1.728 | 1.421 | 1.227 | 1.768 |
 | isat (mA) | DC fit | 539.5 | 301.5 | 289.1 | 907.5 |
@@ -70,9 +70,9 @@ The bench then runs the whole rieta_tx as benches/pulse.sp does (that deck's cir
 | t_delay (ps) | transistor pulse run | 636.9 | 968.1 | 984.0 | 480.2 |
 | t_window (ps) | transistor pulse run | 104.7 | 130.9 | 131.9 | 77.7 |
 | t_rise, t_fall (ps) | transistor pulse run | 48.4, 30.3 | 66.4, 42.0 | 68.4, 43.8 | 35.3, 25.3 |
-| gate width at VDD/2 (ps) | model | 103.4 | 129.1 | 130.2 | 76.7 |
+| gate width at VDD/2 (ps) | model | 104.1 | 130.0 | 131.0 | 77.2 |
 
-Both rows hold at every corner, psd with about 18 dB of margin and model_vpp with 0.75 points of margin at fast. The model's gate is 1 to 2 ps narrower than t_window, because the early edge has not quite reached the top when the late one starts. At fast a gate 1 ps wider adds 0.5% to the model's Vpp. A turn-off current 30% lower or higher at fast gives cd of 2.33 or 2.50 pF and cmid of 7.26 or 6.55 pF.
+Both rows hold at every corner, psd with about 18 dB of margin and model_vpp with 0.75 points of margin at fast. The model's gate is 0.5 to 0.9 ps narrower than t_window, because the early edge has not quite reached the top when the late one starts. At fast a gate 1 ps wider adds 0.5% to the model's Vpp. A turn-off current 30% lower or higher at fast gives cd of 2.33 or 2.50 pF and cmid of 7.26 or 6.55 pF.
 
 ## First cut and its correction
 
@@ -87,10 +87,10 @@ Each step below was run at tt with the model deck of that tt run, changing only 
 | single conductance, cd 2.03 pF from AC at VDD | 3.668 | 50.2 |
 | single conductance with a drain capacitance that steps from 7.4 to 2.0 pF at 0.72 V (AC below and above the cascode's cut-off) | 3.639 | 49.0 |
 | switch and cascode with a middle node, cd 2.03 pF and cmid 5.15 pF from AC at VDD and at 0.3 V | 2.973 | 21.7 |
-| the same with cd and cmid from the turn-off run (this model) | 2.505 | 2.6 |
+| the same with cd and cmid from the turn-off run (this model) | 2.506 | 2.6 |
 
 The fixed model splits the stack at the middle node, so that the middle node charges through the cascode with the cascode's own limit, and takes both capacitances from the turn-off run, which holds the large-signal charge that the AC runs at one voltage do not.
 
 ## Limits
 
-The middle node has no DC path of its own once both devices are off, so the drain must have one (L1 gives it in every bench). A drain left floating makes the operating point singular at the middle node. The model carries no vgc droop or bump, no middle-node sink and no supply current for the shaper and driver, so it must not be used for the supply energy or the wake-up figures.
+The middle node has no DC path of its own once both devices are off, so the drain must have one (L1 gives it in every bench). A drain left floating makes the operating point singular at the middle node. TRIG must stay high for at least t_delay + t_window (about 0.75 ns at tt and 1.1 ns at slow), because each step is the trigger's own lag. A shorter trigger fires no pulse or a pulse cut short, where the transistors still fire a whole one. The model carries no vgc droop or bump, no middle-node sink and no supply current for the shaper and driver, so it must not be used for the supply energy or the wake-up figures.
