@@ -47,7 +47,7 @@ The bench then runs the whole rieta_tx as benches/pulse.sp does (that deck's cir
 
 ## Results
 
-`signoff sim signoff/rieta.toml model --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/model-corners`, on the commit that adds this note. The transistor figures come from the whole transmitter with the extracted tx_pa_core and the other blocks as schematics, and the model figures from the model on the network above. The run took 8.8 CPU minutes for the four corners, most of it in the transistor pulse run.
+`signoff sim signoff/rieta.toml model --corner tt,slow,slow_hot,fast --samples 0 -j 2 --out build/model-corners`, on the commit that last updated this table. The transistor figures come from the whole transmitter with the extracted tx_pa_core and the other blocks as schematics, and the model figures from the model on the network above. The run took 8.8 CPU minutes for the four corners, most of it in the transistor pulse run.
 
 | figure | source | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ The first cut had a single conductance for the whole stack, fitted on the drain 
 
 The cause is the middle node. Its charge, with M1's drain, M2's source and the cascode's channel, is seen at the drain only while the cascode conducts, that is while the drain is below about 0.9 V. An AC run with the drain at VDD misses it, and the same AC run at 0.3 V gives 7.2 pF. A turn-off run with 150 mA into the drain showed 9.5 pF from 0.3 to 0.6 V, 5.6 pF from 0.9 to 1.2 V and 2.4 to 2.8 pF above 1.5 V, with the middle node still rising to 1.03 V while the drain reached 2.4 V and vgc rose from 1.65 to 1.74 V.
 
-Each step below was run at tt with the model deck of that tt run, changing only the parameters or the module:
+Each step below was run at tt with the model deck of that tt run, changing only the parameters or the module, except the last row, which is the bench's own tt run above:
 
 | model | Vpp (V) | error (%) |
 |---|---|---|
