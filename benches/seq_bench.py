@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from measure.seq import crossings, expected_pulses, match, pulse_events, releases
@@ -15,6 +16,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_VERILOG = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CAP_LIBRARY = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib"
 OSDI = ROOT / "build/rieta_tx.osdi"
+CONFIG = ROOT / "signoff/rieta.toml"
 
 VDD = 1.2
 CLOCK_START = 10e-9
@@ -122,12 +124,23 @@ def network():
     ]
 
 
+def solver_options():
+    """The sign-off configuration's solver options; the model's trigger lags stall the default trapezoidal rule."""
+    try:
+        with open(CONFIG, "rb") as handle:
+            options = tomllib.load(handle)["spice"]["options"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"no solver options in {CONFIG}: {error}")
+    return options
+
+
 def deck(name, case):
     stop = case["stop"]
     half = VDD / 2
     return "\n".join([
         f"rieta seq_bench {name}",
         f".param vdd={VDD} lead=1",
+        f".option {solver_options()}",
         f".lib {CAP_LIBRARY} cap_typ",
         f".include {ROOT / 'circuits/inductors.lib'}",
         "",
