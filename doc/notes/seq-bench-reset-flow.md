@@ -58,3 +58,5 @@ The planted fault tests/faults/seq_count_one_short.patch compares the count one 
 The first floorplan had a 50 um core, and the stock power grid stopped with PDN-0185 because its TopMetal straps did not fit. The core is now 100 um.
 
 The first SDC bounded EN at 5 ns while bias_en carried the same 5 ns output delay as RDY, so the combinational path from EN to bias_en had no time left and showed -0.49 ns at slow. bias_en and trig_en enable analog blocks inside the macro and are not sampled by a clock, so their output delay is now 0.
+
+With the model's final revision, whose trigger lags discharge twenty times faster once the trigger falls, the bench stopped with "timestep too small" on the model's gate node when TRIG fell (`signoff sim signoff/rieta.toml seq_bench -j 1 --out build/seq-main`). Its decks had no solver options, so ngspice used the trapezoidal rule. They now take the options of the sign-off configuration (Gear, reltol 1e-4), and the same command gave failures=0.
