@@ -42,6 +42,7 @@ def match_deck(env, network, state):
         f"* drain impedance, switch {state}",
         f".include {env['header']}",
         f".include {env['netlist']}",
+        ".param lead=1",
         "",
         "vvdd vdd 0 {vdd}",
         "vgc vgc 0 {vcas}",

@@ -18,3 +18,5 @@ Runs on the extracted core, `signoff sim signoff/rieta.toml fano --corner CORNER
 | slow_hot | whole pulse, through tx_driver and tx_supply | 102.5 ps | 0.979 V | 18.24 ohm | 1.63 |
 
 The first three rows are from the last sign-off run before the change. The last three are the bench as it now stands, and the rows ropt_inside and fano_band hold at tt, slow and slow_hot. signoff marks them as met on the schematic, because tx_driver and tx_supply are schematic blocks.
+
+The match bench runs the same sweep for its optimum load, so it needs tx_driver and tx_supply in its cell list too. Its AC decks copy the lead instances of rieta_tx, which scale with the parameter lead since the review run with doubled leads, and they now set lead to 1. `signoff sim signoff/rieta.toml match --corner tt --samples 0 -j 1` then gave an optimum load of 5.77 ohm and a worst return loss in the band of 7.34 dB with the switch on and 4.43 dB with it off, both at 10.49 GHz.
