@@ -7,6 +7,7 @@ all: seq extract
 
 include mk/seq.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 test: all test-measure signoff
 
