@@ -19,7 +19,6 @@ from scripts.datasheet_table import (CORNERS, Configuration, DatasheetError, cor
 FIGURE_INCHES = (6, 4)
 DPI = 100
 MAX_BYTES = 60_000
-PLOT_SPAN_S = 1.5e-9
 SPECTRUM_LO_HZ = 1e9
 SPECTRUM_HI_HZ = 12e9
 LAYOUT_PICTURE = "pa_core_layout.png"
@@ -55,14 +54,13 @@ def figures_at_corners(values, configuration, row):
 
 
 def pulse_plot(run, values, configuration, path):
-    """OUT into 50 ohm at each corner, from the pulse bench's last trigger on."""
+    """OUT into 50 ohm at each corner, from the pulse bench's last trigger to the end of the record."""
     swing = figures_at_corners(values, configuration, "vpp")
     figure, axes = plt.subplots(figsize=FIGURE_INCHES)
     for corner in CORNERS:
         t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", 6)
         edge = rising_edges(t, trig)[-1]
-        end = min(edge - LEAD + PLOT_SPAN_S, t[-1])
-        times, values = window(t, out, edge - LEAD, end)
+        times, values = window(t, out, edge, t[-1])
         axes.plot(1e9 * (times - edge), values, color=COLOURS[corner], linewidth=1,
                   label=f"{corner}, {swing[corner]:.2f} V p-p")
     axes.set_xlabel("time after TRIG rises (ns)")

@@ -112,16 +112,28 @@ class Configuration(NamedTuple):
         return self.specs[name]
 
 
-def limit_text(spec):
+def bound_text(spec):
     if spec.minimum is not None and spec.maximum is not None:
         text = f"{spec.minimum:g} to {spec.maximum:g}"
     elif spec.minimum is not None:
         text = f"at least {spec.minimum:g}"
     else:
         text = f"at most {spec.maximum:g}"
+    return f"stretch, {text}" if spec.stretch else text
+
+
+def limit_text(spec):
+    text = bound_text(spec)
     if set(spec.corners) != set(CORNERS):
         text += " at " + ", ".join(spec.corners)
-    return f"stretch, {text}" if spec.stretch else text
+    return text
+
+
+def limits_text(specs):
+    """Limits of the rows on one figure, leaving out a row that another holds at every corner."""
+    everywhere = {bound_text(spec) for spec in specs if set(spec.corners) == set(CORNERS)}
+    texts = [limit_text(spec) for spec in specs if set(spec.corners) == set(CORNERS) or bound_text(spec) not in everywhere]
+    return "; ".join(dict.fromkeys(texts))
 
 
 def number(value):
@@ -249,20 +261,15 @@ def characteristics(run, configuration, values):
             for corner, value in (corner_values(values, spec) or logged_values(run, spec)).items():
                 found.setdefault(corner, value)
         if not found:
-            lines.append(f"| {main.about} | {limit_text(main)} | | | | | {main.unit} | not run | {bench} |")
+            lines.append(f"| {main.about} | {limits_text(specs)} | | | | | {main.unit} | not run | {bench} |")
             continue
         applies = {corner for spec in specs for corner in spec.corners}
         cells = [number(found[corner].value) if corner in found else "not run" if corner in applies else ""
                  for corner in CORNERS]
-        limits = []
-        for spec in specs:
-            text = limit_text(spec)
-            if text not in limits and text.split(" at ")[0] not in limits:
-                limits.append(text)
         units = {value.unit for value in found.values()}
         if len(units) != 1:
             raise DatasheetError(f"figure {bench}.{figure} has units {sorted(units)}")
-        lines.append(f"| {main.about} | {'; '.join(limits)} | {' | '.join(cells)} | {units.pop()} | "
+        lines.append(f"| {main.about} | {limits_text(specs)} | {' | '.join(cells)} | {units.pop()} | "
                      f"{source(run, bench)} | {bench} |")
 
     sampled = [spec for spec in configuration.specs.values() if spec.samples]

@@ -1,7 +1,7 @@
 import pytest
 
-from scripts.datasheet_table import (BEGIN, END, Configuration, DatasheetError, characteristics, core_kind,
-                                     read_values, replace_block, sample_condition)
+from scripts.datasheet_table import (BEGIN, CORNERS, END, Configuration, DatasheetError, Spec, characteristics,
+                                     core_kind, limits_text, read_values, replace_block, sample_condition)
 
 HEADER = "row,where,value,unit,netlist\n"
 
@@ -175,3 +175,12 @@ def test_replace_block(tmp_path):
     document.write_text(f"# Title\n\n{BEGIN}\nold\n")
     with pytest.raises(DatasheetError):
         replace_block(document, BEGIN, END, "new")
+
+
+def test_limits_of_one_figure_in_both_orders(tmp_path):
+    everywhere = Spec("function", "pulse", "vpp_over_vdd", 1.0, None, "", "", CORNERS, False, 0)
+    typical = everywhere._replace(name="function_tt", corners=("tt",))
+    stretch = everywhere._replace(name="goal", minimum=2.0, corners=("tt",), stretch=True)
+    assert limits_text([typical, everywhere, stretch]) == "at least 1; stretch, at least 2 at tt"
+    assert limits_text([stretch, everywhere, typical]) == "stretch, at least 2 at tt; at least 1"
+    assert limits_text([typical]) == "at least 1 at tt"
