@@ -1,11 +1,15 @@
+import json
+
 import pytest
 
 from scripts.datasheet_table import (BEGIN, CORNERS, END, Configuration, DatasheetError, Spec, characteristics,
-                                     core_kind, limits_text, read_values, replace_block, sample_condition)
+                                     core_kind, limits_text, read_values, replace_block, sample_condition, unmet)
 
 HEADER = "row,where,value,unit,netlist\n"
 
 CONFIG = """
+include = "{limits}"
+
 [[bench]]
 name = "pulse"
 deck = "benches/pulse.sp"
@@ -14,6 +18,14 @@ deck = "benches/pulse.sp"
 name = "shaper"
 deck = "benches/shaper.sp"
 
+[[spec]]
+name = "fall_quiet"
+figure = "shaper.fall_excursion_over_vdd"
+max = 0.25
+about = "gate excursion after TRIG falls"
+"""
+
+LIMITS = """
 [[spec]]
 name = "vpp"
 figure = "pulse.vpp_v"
@@ -66,9 +78,11 @@ SAMPLES = {
 def write_run(folder, rows):
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(HEADER + rows)
-    for bench, netlist in (("pulse", EXTRACTED), ("shaper", SCHEMATIC)):
+    for bench, netlist in (("pulse", EXTRACTED), ("shaper", EXTRACTED)):
         (folder / "spec" / bench / "tt").mkdir(parents=True)
         (folder / "spec" / bench / "tt" / "cells.spice").write_text(netlist)
+    (folder / "spec" / "pulse" / "tt" / "run.sp").write_text("* pulse\nxpa vdd 0 e l g n d x out tx_pa_core\n")
+    (folder / "spec" / "shaper" / "tt" / "run.sp").write_text("* shaper\nxsh vdd 0 t e vcn vcp a b tx_shaper\n")
     for name, log in SAMPLES.items():
         (folder / "spec" / "shaper" / name).mkdir()
         (folder / "spec" / "shaper" / name / "post.log").write_text(log)
@@ -76,9 +90,9 @@ def write_run(folder, rows):
 
 
 def config(folder):
-    path = folder / "rieta.toml"
-    path.write_text(CONFIG)
-    return Configuration.load(path)
+    (folder / "rieta.limits.toml").write_text(LIMITS)
+    (folder / "rieta.toml").write_text(CONFIG.format(limits=folder / "rieta.limits.toml"))
+    return Configuration.load(folder / "rieta.toml")
 
 
 def table_lines(text):
@@ -87,19 +101,22 @@ def table_lines(text):
 
 def test_table_known_answer(tmp_path):
     rows = ("vpp,tt,2.44177,V,schematic\nvpp,slow,2.1706,V,schematic\nvpp,fast,1.5,V,schematic\n"
-            "vpp_stretch,tt,2.44177,V,schematic\n")
+            "vpp_stretch,tt,2.44177,V,schematic\nfall_quiet,tt,1e-05,,schematic\n")
     path = write_run(tmp_path / "run", rows)
     text = characteristics(tmp_path / "run", config(tmp_path), read_values(path))
     lines = table_lines(text)
 
     assert lines[2] == ["peak-to-peak into 50 ohm", "at least 1.6; stretch, at least 2.4 at tt",
                         "2.442", "2.171", "not run", "1.5", "V", "extracted", "pulse"]
+    assert "(shaper bench, schematic, 2 samples at each condition, limit 75 to 105 ps)" in text
     assert ["1.08 V, -40 C", "2", "1", "124.7", "124.7"] in lines
     assert ["1.32 V, 85 C", "2", "0", "85.3", "104.8"] in lines
+    assert lines[-1] == ["gate excursion after TRIG falls", "at most 0.25", "1e-05", "not run", "not run", "not run",
+                         "", "schematic", "shaper"]
 
 
 def test_row_left_out_of_values_is_read_from_logs(tmp_path):
-    path = write_run(tmp_path / "run", "vpp_stretch,tt,2.44177,V,schematic\n")
+    path = write_run(tmp_path / "run", "vpp_stretch,tt,2.44177,V,schematic\nfall_quiet,tt,1e-05,,schematic\n")
     for corner, log in (("tt", "vpp_v = 2.44\n"), ("slow", "pulse_post: no trigger edge\n")):
         (tmp_path / "run" / "spec" / "pulse" / corner).mkdir(exist_ok=True)
         (tmp_path / "run" / "spec" / "pulse" / corner / "post.log").write_text(log)
@@ -184,3 +201,26 @@ def test_limits_of_one_figure_in_both_orders(tmp_path):
     assert limits_text([typical, everywhere, stretch]) == "at least 1; stretch, at least 2 at tt"
     assert limits_text([stretch, everywhere, typical]) == "stretch, at least 2 at tt; at least 1"
     assert limits_text([typical]) == "at least 1 at tt"
+
+
+def test_unmet_items(tmp_path):
+    report = {"verdict": "OPEN", "checks": {
+        "spec": {"items": [
+            {"name": "vpp", "status": "pass", "text": "2.4 V"},
+            {"name": "fall_quiet", "status": "fail", "text": "0.3 (at most 0.25) at fast; see build/x", "pending": "r"},
+        ]},
+        "faults": {"items": [{"name": "gate_via", "status": "fail", "text": "caught nothing | twice"}]},
+    }}
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    text = unmet(tmp_path, config(tmp_path))
+    assert table_lines(text)[2] == ["spec", "fall_quiet", "gate excursion after TRIG falls",
+                                    "0.3 (at most 0.25) at fast", "yes"]
+    assert text.splitlines()[-1] == "| faults | gate_via |  | caught nothing \\| twice | no |"
+    assert "SIGNOFF OPEN" in text
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"checks": {"spec": {}}}', '{"checks": {"spec": {"items": [{}]}}}'])
+def test_garbled_report_fails(tmp_path, text):
+    (tmp_path / "report.json").write_text(text)
+    with pytest.raises(DatasheetError):
+        unmet(tmp_path, config(tmp_path))
