@@ -156,11 +156,14 @@ def width_plot(run, spec, path):
         axes.plot(position + spread, measured, "o", markersize=3, color="tab:blue")
         missing = len(widths) - measured.size
         if missing:
-            axes.annotate(f"{missing} without width", (position, 0.02), xycoords=("data", "axes fraction"),
+            axes.annotate(f"{missing} without width", (position, 0.95), xycoords=("data", "axes fraction"),
                           ha="center", fontsize=8, color="tab:red")
     for limit in (spec.minimum, spec.maximum):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=1)
     axes.set_xticks(range(len(groups)), list(groups), fontsize=8)
+    axes.set_xlim(-0.5, len(groups) - 0.5)
+    axes.set_ylim(top=axes.get_ylim()[1] + 5)
+    axes.set_xlabel("supply and temperature, tt process")
     axes.set_ylabel("switch gate width at VDD/2 (ps)")
     axes.grid(alpha=0.3, axis="y")
     saved(figure, path)

@@ -130,7 +130,7 @@ def bound_text(spec):
         text = f"at least {spec.minimum:g}"
     else:
         text = f"at most {spec.maximum:g}"
-    return f"stretch, {text}" if spec.stretch else text
+    return f"stretch goal {text}" if spec.stretch else text
 
 
 def limit_text(spec):
@@ -144,7 +144,7 @@ def limits_text(specs):
     """Limits of the rows on one figure, leaving out a row that another holds at every corner."""
     everywhere = {bound_text(spec) for spec in specs if set(spec.corners) == set(CORNERS)}
     texts = [limit_text(spec) for spec in specs if set(spec.corners) == set(CORNERS) or bound_text(spec) not in everywhere]
-    return "; ".join(dict.fromkeys(texts))
+    return ", ".join(dict.fromkeys(texts))
 
 
 def number(value):

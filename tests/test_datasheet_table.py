@@ -106,7 +106,7 @@ def test_table_known_answer(tmp_path):
     text = characteristics(tmp_path / "run", config(tmp_path), read_values(path))
     lines = table_lines(text)
 
-    assert lines[2] == ["peak-to-peak into 50 ohm", "at least 1.6; stretch, at least 2.4 at tt",
+    assert lines[2] == ["peak-to-peak into 50 ohm", "at least 1.6, stretch goal at least 2.4 at tt",
                         "2.442", "2.171", "not run", "1.5", "V", "extracted", "pulse"]
     assert "(shaper bench, schematic, 2 samples at each condition, limit 75 to 105 ps)" in text
     assert ["1.08 V, -40 C", "2", "1", "124.7", "124.7"] in lines
@@ -198,8 +198,8 @@ def test_limits_of_one_figure_in_both_orders(tmp_path):
     everywhere = Spec("function", "pulse", "vpp_over_vdd", 1.0, None, "", "", CORNERS, False, 0)
     typical = everywhere._replace(name="function_tt", corners=("tt",))
     stretch = everywhere._replace(name="goal", minimum=2.0, corners=("tt",), stretch=True)
-    assert limits_text([typical, everywhere, stretch]) == "at least 1; stretch, at least 2 at tt"
-    assert limits_text([stretch, everywhere, typical]) == "stretch, at least 2 at tt; at least 1"
+    assert limits_text([typical, everywhere, stretch]) == "at least 1, stretch goal at least 2 at tt"
+    assert limits_text([stretch, everywhere, typical]) == "stretch goal at least 2 at tt, at least 1"
     assert limits_text([typical]) == "at least 1 at tt"
 
 
