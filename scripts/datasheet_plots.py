@@ -60,8 +60,8 @@ def pulse_plot(run, values, configuration, path):
     for corner in CORNERS:
         t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", 6)
         edge = rising_edges(t, trig)[-1]
-        times, values = window(t, out, edge, t[-1])
-        axes.plot(1e9 * (times - edge), values, color=COLOURS[corner], linewidth=1,
+        times, voltage = window(t, out, edge, t[-1])
+        axes.plot(1e9 * (times - edge), voltage, color=COLOURS[corner], linewidth=1,
                   label=f"{corner}, {swing[corner]:.2f} V p-p")
     axes.set_xlabel("time after TRIG rises (ns)")
     axes.set_ylabel("OUT into 50 ohm (V)")
@@ -148,6 +148,8 @@ def folder_corner(name):
 def width_plot(run, spec, path):
     """Switch-gate width of every mismatch sample at each supply and temperature."""
     groups = sample_groups(run, spec.bench, spec.figure)
+    if all(width is None for widths in groups.values() for width in widths):
+        raise DatasheetError(f"no sample of bench {spec.bench} printed {spec.figure}")
     figure, axes = plt.subplots(figsize=FIGURE_INCHES)
     rng = np.random.default_rng(1)
     for position, (condition, widths) in enumerate(groups.items()):
@@ -170,7 +172,7 @@ def width_plot(run, spec, path):
     return groups
 
 
-def captions(arguments, configuration, made):
+def captions(arguments, made):
     """The plots' section of the datasheet, each picture with the run that made it."""
     run = f"`{arguments.command}` (folder {arguments.run})"
     lines = [
@@ -249,7 +251,7 @@ def main():
         made["match"] = (corner, ropt, described(source(arguments.network, "network")))
         made["width"] = width_plot(arguments.run, configuration.spec("width_mismatch"), figures / "width_mismatch.png")
         made["width_kind"] = described(source(arguments.run, "shaper"))
-        replace_block(arguments.doc, BEGIN, END, captions(arguments, configuration, made))
+        replace_block(arguments.doc, BEGIN, END, captions(arguments, made))
     except (DatasheetError, ValueError, OSError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

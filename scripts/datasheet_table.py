@@ -44,7 +44,7 @@ class Spec(NamedTuple):
 
 
 def read_values(path):
-    """Rows of a run's spec/values.csv; an empty value is a run that gave none."""
+    """Rows of a run's spec/values.csv, every one with a finite value."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -66,15 +66,13 @@ def read_values(path):
         if not row or not where:
             raise DatasheetError(f"{path}:{number}: no row name or corner")
         if netlist not in NETLISTS:
-            raise DatasheetError(f"{path}:{number}: netlist {netlist!r} is neither of {NETLISTS}")
-        value = None
-        if text_value:
-            try:
-                value = float(text_value)
-            except ValueError:
-                raise DatasheetError(f"{path}:{number}: value {text_value!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{number}: value {text_value!r} is not finite")
+            raise DatasheetError(f"{path}:{number}: netlist {netlist!r} is none of {NETLISTS}")
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value {text_value!r} is not finite")
         values.append(Value(row, where, value, unit, netlist))
     if not values:
         raise DatasheetError(f"{path}: no rows")
@@ -107,12 +105,15 @@ class Configuration(NamedTuple):
             for bench in data.get("bench", []):
                 benches[bench["name"]] = bench
             for entry in data.get("spec", []):
-                bench, _, figure = entry["figure"].partition(".")
-                specs[entry["name"]] = Spec(
-                    name=entry["name"], bench=bench, figure=figure,
-                    minimum=entry.get("min"), maximum=entry.get("max"), unit=entry.get("unit", ""),
-                    about=entry.get("about", entry["name"]), corners=tuple(entry.get("corners", CORNERS)),
-                    stretch=entry.get("stretch", False), samples=entry.get("samples", 0))
+                try:
+                    bench, _, figure = entry["figure"].partition(".")
+                    specs[entry["name"]] = Spec(
+                        name=entry["name"], bench=bench, figure=figure,
+                        minimum=entry.get("min"), maximum=entry.get("max"), unit=entry.get("unit", ""),
+                        about=entry.get("about", entry["name"]), corners=tuple(entry.get("corners", CORNERS)),
+                        stretch=entry.get("stretch", False), samples=entry.get("samples", 0))
+                except (KeyError, AttributeError) as error:
+                    raise DatasheetError(f"{current}: a [[spec]] lacks or garbles {error}") from error
                 if depth < len(files) - 1:
                     included.add(entry["name"])
         return cls(specs, benches, frozenset(included))
@@ -143,7 +144,8 @@ def limit_text(spec):
 def limits_text(specs):
     """Limits of the rows on one figure, leaving out a row that another holds at every corner."""
     everywhere = {bound_text(spec) for spec in specs if set(spec.corners) == set(CORNERS)}
-    texts = [limit_text(spec) for spec in specs if set(spec.corners) == set(CORNERS) or bound_text(spec) not in everywhere]
+    texts = [limit_text(spec) for spec in specs
+             if set(spec.corners) == set(CORNERS) or bound_text(spec) not in everywhere]
     return ", ".join(dict.fromkeys(texts))
 
 

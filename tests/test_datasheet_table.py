@@ -160,6 +160,7 @@ def test_core_kind(tmp_path):
     HEADER + "vpp,tt,2.4x,V,schematic\n",
     HEADER + "vpp,tt,2.4,V\n",
     HEADER + "vpp,tt,nan,V,schematic\n",
+    HEADER + "vpp,tt,,V,schematic\n",
     HEADER + "vpp,tt,2.4,V,extracted\n",
     HEADER,
     "",
