@@ -24,9 +24,10 @@ VDD/2 is the delay between the two steps. A Schmitt input stage on TRIG gives bo
 edges do not change the width.
 
 The driver runs from its own supply (vdrv) behind a thick-oxide header with MIM decoupling. L1's current therefore
-does not pull down the driver's supply, and in sleep the driver draws only the header's leakage. The cascode gate (vgc) comes from a
-thick-oxide replica of M2 through a timed pull-up and a follower. A sink of about 9 uA holds the middle node between
-M1 and M2 near 0.95 V while the macro is awake, which keeps the gate edge from lifting M1's drain above its rating.
+does not pull down the driver's supply, and in sleep the driver draws only the header's leakage. The cascode gate
+(vgc) comes from a thick-oxide replica of M2 through a timed pull-up and a follower. A sink of about 9 uA holds the
+middle node between M1 and M2 near 0.95 V while the macro is awake, which keeps the gate edge from lifting M1's drain
+above its rating.
 
 | block | contents |
 |---|---|
@@ -46,7 +47,7 @@ M1 and M2 near 0.95 V while the macro is awake, which keeps the gate edge from l
 | C1 | 60 fF of cap_cmim | the stack's 1.51 pF and about 0.6 pF of drain wiring make up the rest |
 | L2 | 0.5762 nH | |
 | C2 | 279 fF of cap_cmim | |
-| C3 | 807 fF of cap_cmim, 3 units in series with OUT | OUT is DC-free |
+| C3 | 807 fF of cap_cmim, 3 units from X to OUT | OUT is DC-free |
 | L3 | 3.411 nH | from OUT to VSS |
 
 The coils are lumped models (an ideal inductor with the series resistance for a Q of 8 at 6.85 GHz) and are placed
@@ -58,7 +59,7 @@ outside the drawn core. Every lead to a coil carries an estimated series inducta
 |---|---|---|---|
 | VDD | supply | 1.2 V | core supply: sequencer, bias, driver header and L1 |
 | VCAS | supply | 1.8 V | cascode rail, DC only, with its own 5 % tolerance |
-| VSS | ground | 0 V | single ground, returned to the load |
+| VSS | ground | 0 V | one ground, tapped to the substrate once |
 | IREF | input | 10 uA into the pin | bias reference, cut inside the macro in sleep (the testbenches source it from a PMOS mirror on a supply at VDD's value) |
 | EN | input | CMOS, VSS to VDD | asynchronous enable, low in sleep |
 | CLK | input | CMOS, 40 MHz | reference clock for the wake-up count |
@@ -73,14 +74,14 @@ outside the drawn core. Every lead to a coil carries an estimated series inducta
 |---|---|---|---|---|
 | VDD | 1.08 | 1.2 | 1.32 | V |
 | VCAS | 1.71 | 1.8 | 1.89 | V |
-| junction temperature | -40 | 27 | 85 | C |
+| temperature | -40 | 27 | 85 | C |
 | IREF | | 10 | | uA |
 | CLK frequency | | 40 | | MHz |
 | TRIG rise and fall time, 10 to 90 % | | | 5 | ns |
 | TRIG rate within a burst, as simulated | | | 10 | MHz |
 | load at OUT | | 50 | | ohm |
 
-Every figure below was simulated at the four corners of the sign-off configuration. Every supply reaches the macro
+The figures below were simulated at the corners of the sign-off configuration. Every supply reaches the macro
 through 0.2 ohm and 1 nH in the testbenches, and the logic inputs come from kit buffers on a supply of their own.
 
 | corner | process | VDD (V) | temperature (C) | VCAS (V) | resistors and capacitors |
@@ -146,7 +147,7 @@ Rows of the project's own:
 ## Wake-up
 
 In sleep EN is low, bias_en and trig_en are low and the clock of the sequencer is gated. EN high asserts bias_en at
-once, which closes the driver header, starts the bias and releases vgc. The sequencer synchronises EN in two stages
+once, which turns on the driver header, starts the bias and releases vgc. The sequencer synchronises EN in two stages
 and then counts WAKE_CYCLES (3) rising edges of CLK. trig_en and RDY rise together on the fifth rising edge of CLK
 after EN, and from then on every rising edge of TRIG fires one pulse. A TRIG that is already high at release fires at
 that moment, so a pending trigger gives the earliest pulse.
