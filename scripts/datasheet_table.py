@@ -261,7 +261,7 @@ def sample_groups(run, bench, figure):
 
 
 TABLE_HEAD = [
-    "| figure | limit | tt | slow | slow_hot | fast | unit | netlist | bench |",
+    "| parameter | limit | tt | slow | slow_hot | fast | unit | netlist | bench and figure |",
     "|---|---|---|---|---|---|---|---|---|",
 ]
 
@@ -277,7 +277,8 @@ def figure_line(run, values, bench, specs):
     if not found:
         cells = ["not run" if corner in applies else "" for corner in CORNERS]
         kind = "model" if bench == "model" else ""
-        return f"| {main.about} | {limits_text(specs)} | {' | '.join(cells)} | {main.unit} | {kind} | {bench} |"
+        return (f"| {main.about} | {limits_text(specs)} | {' | '.join(cells)} | {main.unit} | {kind} | "
+                f"{bench}.{main.figure} |")
 
     cells = [number(found[corner].value) if corner in found else "not run" if corner in applies else ""
              for corner in CORNERS]
@@ -285,7 +286,7 @@ def figure_line(run, values, bench, specs):
     if len(units) != 1:
         raise DatasheetError(f"figure {bench}.{main.figure} has units {sorted(units)}")
     return (f"| {main.about} | {limits_text(specs)} | {' | '.join(cells)} | {units.pop()} | "
-            f"{source(run, bench)} | {bench} |")
+            f"{source(run, bench)} | {bench}.{main.figure} |")
 
 
 def sample_table(run, spec):

@@ -107,12 +107,12 @@ def test_table_known_answer(tmp_path):
     lines = table_lines(text)
 
     assert lines[2] == ["peak-to-peak into 50 ohm", "at least 1.6, stretch goal at least 2.4 at tt",
-                        "2.442", "2.171", "not run", "1.5", "V", "extracted", "pulse"]
+                        "2.442", "2.171", "not run", "1.5", "V", "extracted", "pulse.vpp_v"]
     assert "(shaper bench, schematic, 2 samples at each condition, limit 75 to 105 ps)" in text
     assert ["1.08 V, -40 C", "2", "1", "124.7", "124.7"] in lines
     assert ["1.32 V, 85 C", "2", "0", "85.3", "104.8"] in lines
     assert lines[-1] == ["gate excursion after TRIG falls", "at most 0.25", "1e-05", "not run", "not run", "not run",
-                         "", "schematic", "shaper"]
+                         "", "schematic", "shaper.fall_excursion_over_vdd"]
 
 
 def test_row_left_out_of_values_is_read_from_logs(tmp_path):
