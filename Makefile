@@ -8,6 +8,7 @@ all: seq extract model
 include mk/seq.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/datasheet.mk
 
 test: all test-measure signoff
 
