@@ -37,6 +37,7 @@ crossings: all
 
 no-bias: all
 	$(OUTSIDE) pulse --corner slow,fast --at iref=0 --out build/outside/no_bias
+	$(OUTSIDE) shaper --corner tt,slow,slow_hot,fast --samples 0 --at iref=0 --out build/outside/no_bias_width
 	$(OUTSIDE) enfall --corner slow,fast --at delta=-30p --out build/outside/enable_after_trigger
 
 leads-doubled: all

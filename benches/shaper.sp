@@ -1,5 +1,5 @@
 rieta shaper: one 5 ns trigger pulse through shaper, tapers, combiner and inverter 6 to the switch gate
-.param vdd=1.2 vcas=1.8
+.param vdd=1.2 vcas=1.8 iref=10u
 
 * supplies through bond wires
 vvdd vdd_src 0 {vdd}
@@ -21,7 +21,7 @@ xbuf_bias_en bias_en enable_in logic 0 sg13g2_buf_1
 
 * reference mirror on a supply of its own
 vref ref 0 {vdd}
-iref_leg ref_diode 0 10u
+iref_leg ref_diode 0 {iref}
 xmref_diode ref_diode ref_diode ref ref sg13_lv_pmos w=8u l=2u
 xmref_out iref ref_diode ref ref sg13_lv_pmos w=8u l=2u
 

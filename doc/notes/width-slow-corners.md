@@ -98,6 +98,8 @@ The gate's excursion after TRIG falls stayed below 0.002 of VDD in both benches.
 
 With IREF at zero (the shaper decks of build/w-2 with the reference leg set to zero, run by ngspice), the width was 238.5 ps at slow, 224.7 ps at slow_hot, 168.0 ps at tt and 119.6 ps at fast. At ss with bcs passives (`signoff sim benches/outside.toml shaper --corner ss_passive_fast --samples 0 -j 1 --out build/w-2x`) the gate topped out at 0.762 V and gave no width, because the bcs resistors raise the current of the VDD resistor and the rhigh leg.
 
+The shaper bench now takes the reference current as the parameter iref, and `make no-bias` runs it with IREF at zero (`signoff sim benches/outside.toml shaper --corner tt,slow,slow_hot,fast --samples 0 --at iref=0 --out build/outside/no_bias_width`). For the signed-off design with the extracted core it gave 178.0 ps at tt, 268.5 ps at slow, 244.5 ps at slow_hot and 122.6 ps at fast, against the 200 ps bound.
+
 ## Why the candidate was not adopted
 
 The row vpp needs at least 1.6 V at slow_hot, and Vpp there follows the gate width at about 13 mV per ps.
@@ -119,7 +121,7 @@ With the present stack and network, Vpp reaches 1.6 V at slow_hot only for a gat
 | width_slow_trig | 131.6 and 132.3 ps | 94.3 and 100.7 ps (candidate) | open, as width |
 | width_mismatch | 70 of 120 within limits | 116 of 120 (candidate) | open |
 | energy | 42.05 pJ | 42.05 pJ | open, the candidate gave 43.08 pJ |
-| no-bias width | 263 and 233 ps at slow and slow_hot (schematic) | 238.5 and 224.7 ps (candidate) | open |
+| no-bias width | 268.5 and 244.5 ps at slow and slow_hot (extracted core) | 238.5 and 224.7 ps (candidate) | open |
 | ss with bcs passives | 121.9 ps | no candidate meets it | open, the candidate gives no width |
 
 Meeting width and vpp together at slow_hot needs about 0.11 V more from the stack and network at a 105 ps gate. The energy for it must come from a shorter width at tt, near 90 ps with slow_hot at 105 ps, or from the driver, whose share of VDD is 19 to 21 pJ. The candidate at 100.8 ps gave 19.41 pJ through L1, so the 103 ps at tt of attempts 21 and 23 cannot bring the total under 40 pJ. The candidate's widths at tt and slow_hot are almost equal (100.8 and 101.7 ps), because the starved stage's current is mostly the fixed reference.
