@@ -17,16 +17,24 @@ def measure(name):
         raise ValueError(f"expected one trigger pulse, found {rises.size} rising and "
                          f"{falls.size} falling edges")
 
-    # the gate pulse belongs to the rising edge, anything later to the fall
+    figures = {"fall_excursion_over_vdd": excursion_after(t, gate, falls[0]) / vdd}
+
+    # The gate pulse belongs to the rising edge, anything later to the fall. A gate that is not one whole
+    # pulse before TRIG falls gives no gate figures, but its excursion after the fall is still reported,
+    # because a gate that follows TRIG is the case that the excursion exists to show.
     before_fall = t <= falls[0]
-    pulse = gate_pulse(t[before_fall], gate[before_fall], vdd)
-    return {
+    try:
+        pulse = gate_pulse(t[before_fall], gate[before_fall], vdd)
+    except ValueError as error:
+        print(f"shaper_post: no gate figures: {error}", file=sys.stderr)
+        return figures
+    figures.update({
         "width_ps": 1e12 * pulse.width,
         "top_v": pulse.top,
         "rise_ps": 1e12 * pulse.rise,
         "fall_ps": 1e12 * pulse.fall,
-        "fall_excursion_over_vdd": excursion_after(t, gate, falls[0]) / vdd,
-    }
+    })
+    return figures
 
 
 if __name__ == "__main__":

@@ -117,10 +117,10 @@ def test_post_reads_the_file_it_is_given(tmp_path):
     assert figures["width_ps"] == pytest.approx(85, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["no file", "low top", "no supply", "two columns", "no trigger fall"])
-def test_post_fails_without_a_whole_pulse(tmp_path, case):
+@pytest.mark.parametrize("case", ["no file", "no supply", "two columns", "no trigger fall"])
+def test_post_fails_without_a_whole_record(tmp_path, case):
     vdd = 1.2
-    t, trig, gate, ground = shaper_record(vdd, 0.8 * vdd if case == "low top" else vdd)
+    t, trig, gate, ground = shaper_record(vdd, vdd)
     if case == "no trigger fall":
         trig = vdd * np.interp(t, [0.2e-9, 0.25e-9], [0, 1])
     columns = [trig, gate] if case == "two columns" else [trig, gate, ground]
@@ -131,6 +131,29 @@ def test_post_fails_without_a_whole_pulse(tmp_path, case):
 
     assert status != 0
     assert figures == {}
+
+
+def test_post_gives_no_gate_figures_for_a_low_top(tmp_path):
+    vdd = 1.2
+    t, trig, gate, ground = shaper_record(vdd, 0.8 * vdd, echo=0.1 * vdd)
+    write_wrdata(tmp_path / "shaper.dat", t, trig, gate, ground)
+
+    status, figures = run_post(tmp_path)
+
+    assert status == 0
+    assert figures == {"fall_excursion_over_vdd": pytest.approx(0.1, abs=1e-6)}
+
+
+def test_post_reports_a_gate_that_follows_the_trigger(tmp_path):
+    vdd = 1.2
+    t, trig, _, ground = shaper_record(vdd, vdd)
+    gate = vdd * np.interp(t, [1.0e-9, 1.04e-9, 5.3e-9, 5.33e-9], [0, 1, 1, 0]) + ground
+    write_wrdata(tmp_path / "shaper.dat", t, trig, gate, ground)
+
+    status, figures = run_post(tmp_path)
+
+    assert status == 0
+    assert figures == {"fall_excursion_over_vdd": pytest.approx(1.0, abs=1e-6)}
 
 
 # time above a level
