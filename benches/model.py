@@ -38,7 +38,7 @@ MODEL_STEP_S = 1e-12
 
 PASSIVES = ("rieta_ind", "rieta_lead", "tx_decap")
 CORE_NETWORK_NODES = {"D", "X", "OUT", "VSS"}
-SAVED_TRANSISTORS = "v(trig_pin) v(out) v(vss_pin) v(xdut.xpa.g)"
+SAVED_TRANSISTORS = "v(trig_pin) v(out) v(vss_pin) v(xdut.xpa.g) v(xdut.vgc)"
 SAVED_MODEL = "v(trig_pin) v(out) v(vss) v(nstack#gate)"
 
 REFERENCE_MIRROR = [
@@ -103,8 +103,12 @@ def parameter_line(parameters):
     return ".param " + " ".join(f"{name}={value}" for name, value in parameters.items())
 
 
-def stack_dc_deck(env, parameters):
-    """The core's own stage 5 and inverter 6 hold the gate at the level of their supply, the drain swept."""
+def stack_dc_deck(env, parameters, vgc):
+    """The core's own stage 5 and inverter 6 hold the gate at the level of their supply, the drain swept.
+
+    tx_bias sets the sink, and the cascode gate is held at vgc, the level that the transmitter's own
+    cascode gate has when the trigger comes, because vgc is still short of its final level then.
+    """
     vdd = env["vdd"]
     lines = [
         "* stack dc sweep",
@@ -116,7 +120,8 @@ def stack_dc_deck(env, parameters):
         "vvcas vcas 0 {vcas}",
         "vbias_en bias_en 0 {vdd}",
         *REFERENCE_MIRROR,
-        "xbias vdd vcas 0 iref bias_en vcn vcp vgc vsn tx_bias",
+        "xbias vdd vcas 0 iref bias_en vcn vcp vgc_bias vsn tx_bias",
+        f"vvgc vgc 0 {vgc:.6g}",
         "",
         "* early and late tied to the gate supply, so the switch is on",
         "vgate gate_supply 0 {vdd}",
@@ -156,9 +161,8 @@ def stack_dc(env):
     return switch, cascode, vgc, float(current[gate >= 0.99 * gate.max()].max())
 
 
-def turnoff_deck(env, parameters, current, c1_units):
+def turnoff_deck(env, parameters, current, c1_units, vgc):
     """The switch turned off by its own stage 5 and inverter 6 while a constant current flows into the drain."""
-    vdd = env["vdd"]
     late = TURNOFF_LATE_S
     lines = [
         "* stack turn-off into a constant drain current",
@@ -171,7 +175,8 @@ def turnoff_deck(env, parameters, current, c1_units):
         "vvcas vcas 0 {vcas}",
         "vbias_en bias_en 0 {vdd}",
         *REFERENCE_MIRROR,
-        "xbias vdd vcas 0 iref bias_en vcn vcp vgc vsn tx_bias",
+        "xbias vdd vcas 0 iref bias_en vcn vcp vgc_bias vsn tx_bias",
+        f"vvgc vgc 0 {vgc:.6g}",
         "xdecap vdd 0 vgc tx_decap",
         "",
         "* late falls through kit inverters with early held high",
@@ -201,12 +206,12 @@ def turnoff_deck(env, parameters, current, c1_units):
     return "\n".join(lines)
 
 
-def turnoff_capacitances(env, parameters, netlist_text, current):
+def turnoff_capacitances(env, parameters, netlist_text, current, vgc):
     """cd above the cascode's cut-off and cmid, what the drain adds below it, with c1 taken out of both."""
     units = drain_capacitors(netlist_text)
     if not units:
         raise BenchError("no cap_cmim between D and VSS in tx_pa_core, so c1 cannot be separated")
-    t, (drain, _, copy, copy_current) = simulate(env, "turnoff", turnoff_deck(env, parameters, current, units), 4,
+    t, (drain, _, copy, copy_current) = simulate(env, "turnoff", turnoff_deck(env, parameters, current, units, vgc), 4,
                                                  TURNOFF_STOP_S)
     vdd = env["vdd"]
     c1 = ramp_capacitance(t, copy, -copy_current, 0.25 * vdd, 1.75 * vdd)
@@ -353,6 +358,15 @@ def pulse_figures(t, columns, vdd):
     return vpp(t, out, start, end), window(t, out, start, end), timing
 
 
+def cascode_gate_at_trigger(t, trig, cascode_gate):
+    """The cascode gate just ahead of the last trigger edge, before the pulse draws on it."""
+    edge = rising_edges(t, trig)[-1]
+    level = float(np.interp(edge - LEAD, t, cascode_gate))
+    if not level > 0:
+        raise BenchError(f"the cascode gate is at {level:.4g} V when the trigger comes")
+    return level
+
+
 def main():
     try:
         env = environment()
@@ -360,13 +374,14 @@ def main():
         netlist_text = Path(env["netlist"]).read_text()
         circuit, parameters, tran = pulse_bench(env["header"])
 
-        run_ngspice(env["dir"], "stack_dc", stack_dc_deck(env, parameters))
-        switch, cascode, vgc, largest = stack_dc(env)
-        cd, cmid, c1 = turnoff_capacitances(env, parameters, netlist_text, TURNOFF_SHARE * largest)
-
         stop = spice_number(tran.split()[2])
-        t, columns = simulate(env, "transistors", transistor_deck(env, circuit, parameters, tran), 4, stop)
-        vpp_transistors, _, timing = pulse_figures(t, columns, env["vdd"])
+        t, columns = simulate(env, "transistors", transistor_deck(env, circuit, parameters, tran), 5, stop)
+        vpp_transistors, _, timing = pulse_figures(t, columns[:4], env["vdd"])
+        vgc = cascode_gate_at_trigger(t, columns[0], columns[4] - columns[2])
+
+        run_ngspice(env["dir"], "stack_dc", stack_dc_deck(env, parameters, vgc))
+        switch, cascode, _, largest = stack_dc(env)
+        cd, cmid, c1 = turnoff_capacitances(env, parameters, netlist_text, TURNOFF_SHARE * largest, vgc)
 
         values = {
             "g": switch.g, "isat": switch.isat, "vth": switch.vth, "alpha": switch.alpha,

@@ -34,8 +34,8 @@ The model bench (`[[bench]] name = "model"`, benches/model.py with the fit and t
 
 | parameter | default | taken from |
 |---|---|---|
-| g, isat, vth, alpha | 1.7275 S, 0.53948 A, 0.38889 V, 2.2342 | DC sweep of tx_pa_core with early and late tied to the supply of stage 5 and inverter 6, so the gate sits at that supply (0.3 to 1.0 of VDD in nine levels), the cascode gate from the real tx_bias and the drain swept from 0 to 2 VDD; fitted on the current against the middle node and the gate |
-| vgc | 1.6498 V | tx_bias's cascode gate in the same sweep |
+| g, isat, vth, alpha | 1.7275 S, 0.53948 A, 0.38889 V, 2.2342 | DC sweep of tx_pa_core with early and late tied to the supply of stage 5 and inverter 6, so the gate sits at that supply (0.3 to 1.0 of VDD in nine levels), the sink biased by the real tx_bias, the cascode gate held at the vgc above and the drain swept from 0 to 2 VDD; fitted on the current against the middle node and the gate |
+| vgc | 1.6498 V | the transmitter's cascode gate 0.2 ns before the trigger edge in the transistor pulse run (the default is the first cut's DC value) |
 | g_cascode, isat_cascode, vth_cascode, alpha_cascode | 1.3238 S, 0.54399 A, 0.82433 V, 1.6972 | the same points, fitted on the current against drain minus middle node and vgc minus middle node |
 | cd | 2.7141 pF | turn-off run: the core's own stage 5 and inverter 6 turn the switch off while half the largest full-gate DC current flows into the drain; charge over swing from VDD to 2 VDD, less C1 |
 | cmid | 6.7448 pF | the same run from 0.3 to 0.5 VDD, less C1 and cd |
@@ -94,3 +94,17 @@ The fixed model splits the stack at the middle node, so that the middle node cha
 ## Limits
 
 The middle node has no DC path of its own once both devices are off, so the drain must have one (L1 gives it in every bench). A drain left floating makes the operating point singular at the middle node. TRIG must stay high for at least t_delay + t_window (about 0.75 ns at tt and 1.1 ns at slow), because each step is the trigger's own lag. A shorter trigger fires no pulse or a pulse cut short, where the transistors still fire a whole one. The model carries no vgc droop or bump, no middle-node sink and no supply current for the shaper and driver, so it must not be used for the supply energy or the wake-up figures.
+
+## Cascode gate at the trigger
+
+The sign-off run after the boost window of tx_bias was shortened (`signoff run signoff/rieta.toml`) gave 10.9 % at slow_hot and 10.6 % at fast, against 6.8 and 9.3 % before. The transistors' Vpp had fallen to 1.770 and 2.255 V, while the model, whose vgc came from the DC operating point of tx_bias, still gave 1.963 and 2.495 V. The cascode gate is charged by a timed pull-up at wake-up and then only follows the replica through a 2.4 uA source, so 170 ns after EN, when the pulse bench triggers, it is still well below its DC level (1.48 V against 1.65 V at tt).
+
+The bench now runs the transistors first, reads vgc 0.2 ns before the trigger edge, and holds the cascode gate at that level in the DC sweep and the turn-off run, so the fit and the model see the gate that the stack has when it fires. `signoff sim signoff/rieta.toml model --corner slow_hot,fast,tt,slow --samples 0 -j 4` then gave:
+
+| figure | source | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| Vpp (V) | model | 2.478 | 2.198 | 1.922 | 2.459 |
+| Vpp (V) | transistors, extracted core | 2.397 | 2.199 | 1.770 | 2.255 |
+| Vpp error (%) | model against transistors | 3.39 | 0.05 | 8.61 | 9.04 |
+| vgc at the trigger (V) | transistor pulse run | 1.480 | 1.591 | 1.501 | 1.389 |
+| highest PSD line (dBm/MHz) | model | -59.67 | -60.68 | -61.71 | -59.87 |
