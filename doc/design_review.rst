@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
 reading of the plan and the specification added case S1, and a review of the revised plan added R16 to R20. Rows
-D1 to D4 are faults that the design's own runs found later. The table keeps each finding with its failing case,
+D1 to D11 are faults that the design's own runs found later. The table keeps each finding with its failing case,
 its severity, the fix taken and the test or run that covers it, with the result of that run. Figures marked
 *schematic* or *extracted* say which netlist of tx_pa_core the run simulated. A run named by a make target runs
 outside CI, and its result is given here with its corners.
@@ -23,15 +23,16 @@ outside CI, and its result is given here with its corners.
      - With VCAS tracking VDD, the slow corner leaves about 1.35 V on the cascode gate and roughly 0.3 V of
        overdrive, so the stack carries a third of its typical current and Vpp falls well short of 1.6 V.
      - VCAS is a separate 1.8 V supply with its own 5 % (1.71, 1.8 and 1.89 V in the corners).
-     - sweep bench (row ropt_inside: 9.53 ohm at tt, 46.65 ohm at slow_hot, no value at slow, listed); pulse bench
-       rows vpp and vds_lv at every corner (met, extracted core: 1.84 V and 1.118 V at slow_hot)
+     - sweep bench (row ropt_inside, met: 5.77 ohm at tt, 14.88 ohm at slow, 18.24 ohm at slow_hot); pulse bench
+       rows vpp and vds_lv at every corner (met, extracted core: 1.77 V and 1.040 V at slow_hot)
    * - R2
      - medium
      - A model stack that is a plain conductance overestimates the slow-corner current several times, because the
        stack works at the edge of saturation.
      - The model's stack limits its own current, I = g V / sqrt(1 + (g V / Isat)^2), with g and Isat from a DC sweep
        at the same corner.
-     - model bench, row model_vpp (*not run yet*: the model is not built, listed)
+     - model bench, row model_vpp (met: 3.4, 0.1, 8.6 and 9.0 % at tt, slow, slow_hot and fast against the
+       extracted transistors); the first cut with one plain conductance gave 50 % at tt (note on the Verilog-A model)
    * - R3
      - medium
      - In sleep at ff, 1.32 V and 85 C with the cascode on, the middle node sits near 0.8 V and the switch and the
@@ -45,8 +46,9 @@ outside CI, and its result is given here with its corners.
      - An EN low pulse shorter than one clock period leaves the synchroniser high, so trig_en returns at the next
        edge while the bias is still settling, and a clock gate on the synchronised EN would never reopen.
      - EN low resets the synchroniser, the counter and trig_en asynchronously, and the clock gate takes the raw EN.
-     - wakeup bench with a 15 ns low pulse on EN (``make short-enable``): 126.0 ns at tt and 126.6 ns at slow from the last rise of EN to the first settled pulse, against 116.0 and 116.6 ns without the short pulse, so the count restarted and no pulse came early (extracted core); seq_bench cases (*not run yet*:
-       the logic bench is not built, listed)
+     - wakeup bench with a 15 ns low pulse on EN (``make short-enable``): 126.0 ns at tt and 126.6 ns at slow from the last rise of EN to the first settled pulse, against 116.0 and 116.6 ns without the short pulse, so the count restarted and no pulse came early (extracted core); seq_bench cases
+       with EN pulses shorter than a clock period, EN falling at every count value and a second wake (row seq_bench, met: 0 failures);
+       seq_reset on the RTL and the synthesised netlist (met: 0 unknown outputs); planted fault seq_count_one_short (caught by seq_bench)
    * - R5
      - low
      - An ideal reference source cut by the power-down switch drives the IREF pin to about 10 V in sleep.
@@ -55,8 +57,9 @@ outside CI, and its result is given here with its corners.
    * - R6
      - low
      - Planted faults on the wakeup or model bench cost 10 to 15 core-minutes each.
-     - Faults aim at the shaper bench and at the layout's LVS.
-     - the taper fault reruns the shaper bench at four corners (21 s); the layout fault runs LVS (8 s)
+     - Faults aim at the short benches and at the layout's LVS.
+     - the taper and late-path faults rerun the shaper bench at four corners, the L1 fault the pulse bench at four
+       corners, the logic fault the sequencer bench once and the layout fault LVS; fault time in the README
    * - R7
      - rejected
      - The rows marked extracted were held to be signed off on the schematic, and a configuration without a locked
@@ -71,7 +74,7 @@ outside CI, and its result is given here with its corners.
      - The weak fixed leg scales with VDD, the early path is an unstarved copy of the late path, and the starve pair
        is sized for matching.
      - shaper rows width (unmet at slow and slow_hot: 131.4 and 132.3 ps, listed) and width_mismatch (unmet, listed);
-       crossings (``make crossings``: 82.4 ps at ff, 1.08 V, 85 C; 83.4 ps at ff, 1.32 V, -40 C; 87.3 ps at ff with wcs passives; 121.9 ps at ss with bcs passives, unmet and listed; the bias bench missed vgc at 50 and 150 ns at ff with wcs passives, 17.6 and 10.4 %, listed; sleep at most 0.83 uA)
+       crossings (``make crossings``: 82.4 ps at ff, 1.08 V, 85 C; 83.4 ps at ff, 1.32 V, -40 C; 87.3 ps at ff with wcs passives; 121.9 ps at ss with bcs passives, unmet and listed; the bias bench missed vgc at 50 and 150 ns at ff with wcs passives, 17.6 and 10.4 %, and met them at 5.9 and 4.2 % once the boost window was timed by rppd (D6); sleep at most 0.83 uA)
    * - R9
      - medium
      - L1 is small, so 50 um of lead changes it by tens of percent and moves the L1-C1 resonance, which the ideal
@@ -91,7 +94,7 @@ outside CI, and its result is given here with its corners.
      - With no bias current the starved delay never ends the pulse, so the switch stays on while TRIG is high and the
        drain rings far above 3.3 V at turn-off.
      - The starved pull-down has a weak fixed leg, and bias_en is EN or trig_en.
-     - pulse bench with IREF at zero and enfall bench with TRIG 30 ps before EN falls (``make no-bias``): with IREF at zero a pulse still formed and ended, with 2.31 V and 76 % in band at slow and 2.71 V at fast; the cascode peaked at 1.63 V at slow and 2.02 V at fast, within 3.3 V, and M1 at 1.09 and 1.06 V (extracted core); the gate width with IREF at zero was 263 ps at slow on the schematic, over the 200 ps bound (listed); with TRIG 30 ps before EN falls the gate was on for 130 ps at slow and 78 ps at fast, as a normal pulse, and the cascode peaked at 1.35 and 1.69 V
+     - pulse bench with IREF at zero and enfall bench with TRIG 30 ps before EN falls (``make no-bias``): with IREF at zero a pulse still formed and ended, with 2.31 V and 76 % in band at slow and 2.71 V at fast; the cascode peaked at 1.63 V at slow and 2.02 V at fast, within 3.3 V, and M1 at 1.09 and 1.06 V (extracted core); the gate width with IREF at zero was 268.5 ps at slow and 244.5 ps at slow_hot on the extracted core, over the 200 ps bound (listed); with TRIG 30 ps before EN falls the gate was on for 130 ps at slow and 78 ps at fast, as a normal pulse, and the cascode peaked at 1.35 and 1.69 V
    * - R12
      - medium
      - A reference mirror fed from the macro's own VDD adds its 10 uA leg to the sleep current.
@@ -122,7 +125,8 @@ outside CI, and its result is given here with its corners.
      - The late path carries one more inversion and stage 5 is a NAND of the early step and the inverted late step,
        with the late path starved on both edges so the early step returns first.
      - shaper and trig_edge benches fire a 5 ns TRIG pulse (rows fall_quiet and fall_quiet_slow_trig, met: at most
-       0.0018 of VDD)
+       0.0018 of VDD); planted fault late_path_inverter_missing, which gives both steps one polarity (caught by
+       fall_quiet: 0.89 of VDD at tt)
    * - R17
      - high
      - vgc starts at VSS after sleep, and a 5 uA replica needs about 14 us to recharge its decoupling, so no first
@@ -130,8 +134,8 @@ outside CI, and its result is given here with its corners.
      - vgc is pulled up through 110 ohm by a thick-oxide switch for a timed window after wake-up and then held by the
        replica's follower. An NMOS follower alone could not pull vgc up from VCAS, so the pull-up side is a timed
        switch, not a follower. No feedback amplifier is used.
-     - bias bench rows bias_vgc_50ns and bias_vgc_150ns (met: at most 8.6 % at 50 ns); row wakeup (met: 116.6 ns at
-       slow)
+     - bias bench rows bias_vgc_50ns and bias_vgc_150ns (met: at most 5.2 % at 50 ns); row wakeup (met: 116.6 ns at
+       slow); the gate is still rising when the first pulses fire (D10, listed)
    * - R18
      - medium
      - At rest M2 carries only M1's leakage, so the middle node rests about 0.2 V above the replica's target.
@@ -145,13 +149,13 @@ outside CI, and its result is given here with its corners.
        slow.
      - vgc's decoupling is 110 pF in 150 um instances (15 times M2's gate capacitance), and the stack and network
        were searched together.
-     - pulse bench prints vgc_dip_v (0.046 V at slow_hot, 0.052 V at fast); the search's result in the note on the
+     - pulse bench prints vgc_dip_v; the search's result in the note on the
        stack and network search (1.562 V on the short bench at slow_hot)
    * - R20
      - medium
      - The driver's energy left out the second taper and the combiner's load.
      - The energy bench splits the supply energy between L1 and the rest of VDD.
-     - energy bench at tt (unmet: 42.05 pJ, of which 20.08 pJ through L1 and 19.12 pJ for the rest of VDD, listed)
+     - energy bench at tt (unmet: 40.56 pJ, of which 18.63 pJ through L1 and 19.07 pJ for the rest of VDD, listed)
    * - S1
      - high
      - EN falls while released and TRIG rises 0.2 ns later. The bias clamps at once, but trig_en falls only after the
@@ -188,3 +192,54 @@ outside CI, and its result is given here with its corners.
        the slow corners.
      - shaper rows width and width_slow_trig (unmet at slow and slow_hot, listed); the core configuration's rows on
        the gate's edges (met: at most 66.8 ps)
+   * - D5
+     - medium
+     - The optimum-load sweep drove the combiner through six kit inverters and set 90 ps at the switch gate, which
+       at the slow corners reached only 0.74 V on the extracted gate, so the stack hardly turned on and the rows
+       ropt_inside and fano_band had no value at slow.
+     - The steps reach the combiner through tx_driver on tx_supply's supply, and the spacing is the narrowest that
+       gives a whole pulse at least 90 ps wide.
+     - rows ropt_inside and fano_band at tt, slow and slow_hot (met: 14.88 ohm and 1.99 at slow); note on the gate
+       drive of the optimum-load sweep
+   * - D6
+     - medium
+     - At ff with wcs passives the rhigh resistor of the boost window grew by more than the rppd pull-up, so vgc
+       overshot to 1.67 V against 1.42 V settled and was 17.6 % off 50 ns after bias_en.
+     - The window resistor is rppd like the pull-up, shortened from the equal resistance to 190 um.
+     - ``make crossings`` bias bench at ff with wcs passives (5.9 and 4.2 % at 50 and 150 ns); bias rows at every
+       corner (met); note on the boost window resistor
+   * - D7
+     - high
+     - A late window that meets the width row at every corner (95.0 and 101.7 ps at slow and slow_hot) leaves Vpp at
+       slow_hot at 1.49 V, because the stack and network reach 1.6 V there only with a gate near 110 ps.
+     - None yet. The width rows stay open with the signed-off window, and the candidate is kept in the note for a
+       retune of the stack and network, which costs energy at tt.
+     - shaper, trig_edge and pulse benches on the candidate (note on the width at the slow corners); rows width,
+       width_slow_trig and width_mismatch (unmet, listed)
+   * - D8
+     - medium
+     - The model's cascode gate came from the DC operating point of tx_bias, 0.15 V above the level that the cascode
+       gate has when the pulse bench fires, so the model overestimated Vpp by 10.9 % at slow_hot.
+     - The model bench reads vgc from its transistor pulse run just before the trigger and holds the cascode gate
+       there in its DC sweep and turn-off run.
+     - row model_vpp at every corner (met: at most 9.0 %); note on the Verilog-A model
+   * - D9
+     - medium
+     - A gate still high when TRIG falls made the shaper post stop before it measured the excursion after the fall,
+       so the row that exists for R16's case could only report no value.
+     - The post reports the excursion whenever the record holds one trigger pulse, and the gate figures only for one
+       whole pulse.
+     - planted fault late_path_inverter_missing (caught by fall_quiet); note on the gate excursion
+   * - D10
+     - medium
+     - After the boost window the cascode gate follows the replica only through a 2.4 uA source, so it is still
+       0.15 V below its DC level 170 ns after EN at tt and takes microseconds to settle. Every bench fires its
+       pulses in the first 0.6 us, so the figures are those of the start of a burst.
+     - None yet (listed as vgc_settling).
+     - model bench prints vgc at the trigger (1.48 V at tt, 1.50 V at slow_hot, 1.39 V at fast)
+   * - D11
+     - low
+     - The sequencer bench's decks had no solver options, and the model's fast lag reset stopped ngspice with a time
+       step too small when TRIG fell.
+     - The decks take the sign-off configuration's solver options.
+     - row seq_bench (met); note on the sequencer's bench, reset test and flow

@@ -202,7 +202,8 @@ def captions(arguments, made):
         "![match at the drain](figures/network_match.png)",
         "",
         f"Return loss of the network seen from the drain against the optimum load of {ropt:.2f} ohm, with the "
-        f"switch held on and off, from the match bench of the same run at {corner}, {kind}.",
+        f"switch held on and off, from `{arguments.match_command}` (folder {arguments.match}, corner {corner}), "
+        f"{kind}.",
         "",
         "![width over mismatch](figures/width_mismatch.png)",
         "",
@@ -224,7 +225,9 @@ def described(kind):
 def main():
     parser = argparse.ArgumentParser(description="draw the datasheet's plots from sign-off run folders")
     parser.add_argument("run", help="folder of `signoff run` with the pulse, shaper and model runs")
+    parser.add_argument("match", help="folder of a match bench run, which the sign-off run leaves out")
     parser.add_argument("--command", default="signoff run signoff/rieta.toml")
+    parser.add_argument("--match-command", default="signoff sim signoff/rieta.toml match --corner tt --samples 0")
     parser.add_argument("--config", default="signoff/rieta.toml")
     parser.add_argument("--figures", default="doc/figures")
     parser.add_argument("--doc", default="doc/datasheet.md")
@@ -244,8 +247,8 @@ def main():
         if "model" in configuration.benches:
             psd_plot(arguments.run, values, configuration, figures / "model_psd.png")
             made["psd"] = True
-        corner, ropt = match_plot(arguments.run, figures / "network_match.png")
-        made["match"] = (corner, ropt, described(source(arguments.run, "match")))
+        corner, ropt = match_plot(arguments.match, figures / "network_match.png")
+        made["match"] = (corner, ropt, described(source(arguments.match, "match")))
         made["width"] = width_plot(arguments.run, configuration.spec("width_mismatch"), figures / "width_mismatch.png")
         made["width_kind"] = described(source(arguments.run, "shaper"))
         replace_block(arguments.doc, BEGIN, END, captions(arguments, made))

@@ -34,29 +34,41 @@ of M2 through a timed pull-up and a follower, and a 9 uA sink holds the middle n
 
 Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` on the commit that adds this table
 (2026-12-23). tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
-by layout/pa_core.py and every bench simulates its Magic extraction, with Magic's coupling capacitors and its fingers
-joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside the core are
-simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a configuration
-of kind models carries no layout of its own; the run's netlists hold the extracted core. Corners: tt (1.2 V, 27 C, VCAS
-1.8 V), slow (ss, 1.08 V, -40 C, VCAS 1.71 V, passives wcs), slow_hot (ss, 1.08 V, 85 C, VCAS 1.71 V, wcs) and fast (ff,
-1.32 V, 85 C, VCAS 1.89 V, bcs). The model and the sequencer's bench, reset test and flow are not built yet.
+by layout/pa_core.py and every transistor bench simulates its Magic extraction, with Magic's coupling capacitors and
+its fingers joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside
+the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
+configuration of kind models carries no layout of its own; the run's netlists hold the extracted core. The PSD and the
+model's Vpp come from the Verilog-A model, whose parameters the model bench takes from block runs at the same corner.
+Corners: tt (1.2 V, 27 C, VCAS 1.8 V), slow (ss, 1.08 V, -40 C, VCAS 1.71 V, passives wcs), slow_hot (ss, 1.08 V, 85 C,
+VCAS 1.71 V, wcs) and fast (ff, 1.32 V, 85 C, VCAS 1.89 V, bcs). The datasheet, [doc/datasheet.md](doc/datasheet.md),
+has the pins, the operating conditions, every row over the four corners, the wake-up and power-down, the model and the
+plots.
 
-| figure | limit | tt | slow | slow_hot | fast | state |
-|---|---|---|---|---|---|---|
-| Vpp into 50 ohm (V) | at least 1.6 | 2.44 | 2.17 | 1.84 | 2.28 | met |
-| Vpp over VDD | at least 1.0 | 2.03 | 2.01 | 1.70 | 1.73 | met |
-| energy in 3.1 to 10.6 GHz (%) | at least 70 | 94.1 | 93.0 | 93.0 | 96.7 | met |
-| supply energy per pulse at 10 MHz (pJ) | at most 40 | 42.05 | | | | open |
-| wake-up, EN to a settled pulse (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | met |
-| sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | met |
-| M1 drain-source peak (V) | at most 1.32 | 1.121 | 1.089 | 1.118 | 1.011 | met |
-| M2 drain-source peak (V) | at most 3.3 | 1.59 | 1.35 | 1.24 | 1.69 | met |
-| switch gate width at VDD/2 (ps) | 75 to 105 | 104.9 | 131.4 | 132.3 | 77.8 | open at slow and slow_hot |
-| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 85.3 to 124.7 | | | | open |
-| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.39 | 0.40 | 0.39 | 0.38 | met |
-| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.44 | | | | met |
-| PSD at 1 MHz PRF (dBm/MHz) | at most -41.3 | | | | | model not built |
-| model Vpp against the transistors (%) | at most 10 | | | | | model not built |
+| figure | limit | tt | slow | slow_hot | fast | from | state |
+|---|---|---|---|---|---|---|---|
+| Vpp into 50 ohm (V) | at least 1.6 | 2.40 | 2.20 | 1.77 | 2.25 | extracted | met |
+| Vpp over VDD | at least 1.0 | 2.00 | 2.04 | 1.64 | 1.71 | extracted | met |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 94.9 | 93.7 | 93.3 | 96.8 | extracted | met |
+| PSD at 1 MHz PRF, highest line in band (dBm/MHz) | at most -41.3 | -59.7 | -60.7 | -61.7 | -59.9 | model | met |
+| model Vpp against the transistors (%) | at most 10 | 3.4 | 0.1 | 8.6 | 9.0 | model | met |
+| supply energy per pulse at 10 MHz (pJ) | at most 40 | 40.56 | | | | extracted | open |
+| wake-up, EN to a settled pulse (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | extracted | met |
+| sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | extracted | met |
+| M1 drain-source peak (V) | at most 1.32 | 1.007 | 1.008 | 1.040 | 0.989 | extracted | met |
+| M2 drain-source peak (V) | at most 3.3 | 1.67 | 1.44 | 1.28 | 1.69 | extracted | met |
+| switch gate width at VDD/2 (ps) | 75 to 105 | 104.9 | 131.4 | 132.3 | 77.8 | extracted | open at slow and slow_hot |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 85.3 to 124.7, 2 without a width | | | | extracted | open |
+| sequencer bench failures | 0 | 0 | | | | RTL and model | met |
+| sequencer outputs unknown after reset | 0 | 0 | | | | RTL and netlist | met |
+| sequencer setup slack, slow, 5 % derate (ns) | at least 0 | 4.288 | | | | routed | met |
+| sequencer hold slack, fast, 5 % derate (ns) | at least 0 | 0.101 | | | | routed | met |
+| sequencer routing and antenna violations | 0 | 0 | | | | routed | met |
+| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.38 | 0.38 | 0.38 | 0.37 | extracted | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.396 | | | | extracted | missed |
+
+Every pulse in these runs fires within 0.6 us of EN, while the cascode gate is still rising towards its DC level (1.48 V
+at tt when the pulse bench fires, against about 1.65 V), so the figures are those of the first pulses of a burst. That
+item is open in the pending list.
 
 Rows of the project's own, from the same runs:
 
@@ -65,20 +77,33 @@ Rows of the project's own, from the same runs:
 | width with 5 ns TRIG edges (ps) | 75 to 105 | 105.0 | 131.6 | 132.3 | 77.6 | open at slow and slow_hot |
 | gate excursion after TRIG falls, over VDD | at most 0.25 | 0.00001 | 0.00000 | 0.00001 | 0.00004 | met |
 | the same with 5 ns TRIG edges | at most 0.25 | 0.0011 | 0.0015 | 0.0011 | 0.0018 | met |
-| vgc 50 ns after bias_en, from settled (%) | at most 10 | 0.3 | 8.6 | 6.6 | 0.7 | met |
-| middle node at rest (V) | at most 1.05 | 0.98 | 0.92 | 0.96 | 0.92 | met |
+| vgc 50 ns after bias_en, from its level 3 us later (%) | at most 10 | 3.6 | 5.2 | 3.7 | 1.4 | met |
+| vgc 150 ns after bias_en (%) | at most 10 | 3.6 | 2.1 | 3.5 | 1.7 | met |
+| middle node at rest (V) | at most 1.05 | 0.91 | 0.86 | 0.92 | 0.91 | met |
 | tx_bias current from VDD awake (uA) | at most 12 | 5.9 | 5.1 | 4.7 | 7.0 | met |
-| tx_bias current from VCAS awake (uA) | at most 5 | 2.9 | 0.7 | 2.6 | 3.8 | met |
-| optimum load of the stack (ohm) | 2 to 60 | 9.53 | no value | 46.65 | | open at slow |
-| Bode-Fano fractional bandwidth with C1 | at least 1.095 | 3.12 | no value | 0.64 | | open |
+| tx_bias current from VCAS awake (uA) | at most 5 | 3.0 | 1.7 | 3.1 | 3.8 | met |
+| optimum load of the stack (ohm) | 2 to 60 | 5.77 | 14.88 | 18.24 | | met |
+| Bode-Fano fractional bandwidth with C1 | at least 1.095 | 5.16 | 1.99 | 1.63 | | met |
 | switch gate rise, drawn core alone (ps) | at most 75 | 46.7 | 65.1 | 66.8 | 36.6 | met |
 | switch gate fall, drawn core alone (ps) | at most 75 | 48.2 | 66.6 | 64.0 | 49.0 | met |
 
-The drawn core passes the kit's DRC, matches its schematic in LVS and extracts with 86192 um2 of area; its planted
-layout fault (a missing via on the switch gate riser) is caught by LVS, and the configuration ends in SIGNOFF PASS. The
-configuration of the whole macro ends in SIGNOFF FAIL only on rows and parts that `signoff/pending` lists, with the
-reasons there. The wider gate pulse at the slow corners, which breaks the width row, is also what gives 1.84 V at
-slow_hot; the short stack bench with a 94 ps gate pulse gives 1.56 V there (see the note on the stack and network search).
+The drawn core passes the kit's DRC, matches its schematic in LVS and extracts with 86192 um2 of area, and its
+configuration ends in SIGNOFF PASS. The configuration of the whole macro ends in SIGNOFF OPEN: every row and fault
+that fails is in `signoff/pending`, with its reason and its best figure. The width rows conflict with Vpp at slow_hot.
+A late window that meets the width at every corner leaves Vpp at slow_hot at 1.49 V, because the stack and network
+reach 1.6 V there only with a gate near 110 ps (see the note on the width at the slow corners).
+
+Planted faults, each a patch that signoff applies to a copy:
+
+| fault | slip | caught by | result in the sign-off run |
+|---|---|---|---|
+| late_taper_stage_narrow | stage 2 of the late taper at a tenth of its size | row width | cannot be judged while the width row fails without it (listed); 469 ps at tt by hand |
+| l1_decimal_slip | L1 entered ten times too large | row vpp | caught; the model bench then gave 1.10 V against 2.48 V, and the transistors 0.98 V, at tt |
+| late_path_inverter_missing | one plain inverter of the late path left out, so both steps share a polarity | row fall_quiet | caught; the gate follows TRIG (0.89 of VDD after the fall at tt) |
+| seq_count_one_short | the wake-up count compared one short | row seq_bench | caught |
+| gate_via_missing (pa_core) | a via missing on the switch gate riser | LVS | caught |
+
+`signoff run signoff/rieta.toml --release` was tried once on the same commit. RELEASE_RESULT
 
 ![tx_pa_core drawn](doc/figures/pa_core_layout.png)
 
@@ -87,27 +112,29 @@ The picture of the drawn core is generated by `make doc/figures/pa_core_layout.p
 stack in two halves mirrored about the drain bus on the right, with C1 to C3 above it and the sink and the sleep hold
 at the right end.
 
-CPU time of the whole macro's configuration in the last CI run, one thread per ngspice run, taken for each run as
-the time from its deck being written to its last file being written (fault runs not included):
+CPU time of the whole macro's configuration in the last sign-off run, one thread per ngspice run, taken for each run
+as the time from its deck being written to its last file being written (fault runs not included):
 
 | bench | runs | CPU (min) |
 |---|---|---|
-| pulse | 4 | 7.2 |
-| shaper (4 corners and 120 mismatch samples) | 124 | 17.6 |
-| trig_edge | 4 | 1.0 |
-| energy | 1 | 6.1 |
-| wakeup | 4 | 9.3 |
+| pulse | 4 | 7.9 |
+| shaper (4 corners and 120 mismatch samples) | 124 | 20.1 |
+| trig_edge | 4 | 1.3 |
+| energy | 1 | 6.9 |
+| wakeup | 4 | 8.7 |
 | sleep | 4 | 4.1 |
-| bias | 4 | 5.4 |
-| sweep | 3 | 0.6 |
-| fano | 3 | 0.6 |
+| bias | 4 | 5.3 |
+| model | 4 | 8.6 |
+| sweep | 3 | 0.9 |
+| fano | 3 | 0.9 |
+| seq_bench, seq_reset | 2 | 0.1 |
+| seq_flow (two cores) | 1 | 1.0 of wall time |
 
-The last run of `.ci/run` on a fresh clone with an empty HOME took 590 s of wall time on 8 cores (2026-12-23, exit 0,
-176 tests passed, SIGNOFF PASS for pa_core and SIGNOFF OPEN for rieta), and its figures equal the tables above.
+The faults took 242 s of wall time in the same run. CI_RESULT
 
 ## Running
 
-The kit, ngspice, Yosys and `signoff` must be installed (`signoff` is the project's sign-off command and is not part of
+The kit, ngspice, OpenVAF, Icarus, Yosys, OpenROAD-flow-scripts and `signoff` must be installed (`signoff` is the project's sign-off command and is not part of
 this repository). Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | command | what it does |
@@ -116,6 +143,9 @@ this repository). Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in `signoff/` |
 | `make layout`, `make extract` | the drawing and the extraction alone; `make doc/figures/pa_core_layout.png` draws the layout's picture |
 | `make search` | searches the network on the short stack bench at four corners (outside CI) |
+| `make model` | compiles the Verilog-A model with OpenVAF |
+| `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's bench, reset test and flow, outside a sign-off run |
+| `make datasheet RUN=build/signoff/rieta` | refreshes the datasheet's tables and plots from a sign-off run (needs matplotlib) |
 | `make findings` | the review cases outside CI: `crossings`, `no-bias`, `leads-doubled`, `short-enable`, `idle-pulse` and `enfall`, each into build/outside (use `make -k`, since a run whose row misses exits non-zero) |
 
 `.ci/run` installs the packages that these need and runs `make test`. Open items are listed in `signoff/pending`, which CI
@@ -127,10 +157,12 @@ prints.
 |---|---|
 | circuits/ | one subcircuit a block, the top level `rieta_tx` and the lumped coil models |
 | layout/ | the drawing of tx_pa_core (klayout.db and the kit's PCells), the configuration that extracts it, and the picture's script |
-| scripts/ | the sequencer's netlist writer and the finger joiner of the extraction |
+| scripts/ | the sequencer's netlist writer, the finger joiner of the extraction and the datasheet's generators |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, the command benches (optimum load, Bode-Fano estimate, match, short stack bench and its search) and the configuration of the runs outside CI |
+| model/ | the Verilog-A model of the switch gate and stack |
+| flow/ | the sequencer's OpenROAD flow settings and constraints |
+| benches/ | ngspice decks, the command benches (model, sequencer, optimum load, Bode-Fano estimate, match, short stack bench and its search) and the configuration of the runs outside CI |
 | measure/ | the measurements that the benches' scripts run, with their tests in tests/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the notes on design failures and the layout's picture |
+| doc/ | the datasheet and its plots, the design review table and the notes on design failures |
 | tests/ | the measurement tests and the planted faults |
