@@ -103,6 +103,18 @@ def parameter_line(parameters):
     return ".param " + " ".join(f"{name}={value}" for name, value in parameters.items())
 
 
+def awake_bias(vgc):
+    """Supplies and tx_bias awake for the sink, with the cascode gate held at vgc."""
+    return [
+        "vvdd vdd 0 {vdd}",
+        "vvcas vcas 0 {vcas}",
+        "vbias_en bias_en 0 {vdd}",
+        *REFERENCE_MIRROR,
+        "xbias vdd vcas 0 iref bias_en vcn vcp vgc_bias vsn tx_bias",
+        f"vvgc vgc 0 {vgc:.6g}",
+    ]
+
+
 def stack_dc_deck(env, parameters, vgc):
     """The core's own stage 5 and inverter 6 hold the gate at the level of their supply, the drain swept.
 
@@ -116,12 +128,7 @@ def stack_dc_deck(env, parameters, vgc):
         f".include {env['netlist']}",
         parameter_line(parameters),
         "",
-        "vvdd vdd 0 {vdd}",
-        "vvcas vcas 0 {vcas}",
-        "vbias_en bias_en 0 {vdd}",
-        *REFERENCE_MIRROR,
-        "xbias vdd vcas 0 iref bias_en vcn vcp vgc_bias vsn tx_bias",
-        f"vvgc vgc 0 {vgc:.6g}",
+        *awake_bias(vgc),
         "",
         "* early and late tied to the gate supply, so the switch is on",
         "vgate gate_supply 0 {vdd}",
@@ -171,12 +178,7 @@ def turnoff_deck(env, parameters, current, c1_units, vgc):
         f".include {STDCELLS}",
         parameter_line(parameters),
         "",
-        "vvdd vdd 0 {vdd}",
-        "vvcas vcas 0 {vcas}",
-        "vbias_en bias_en 0 {vdd}",
-        *REFERENCE_MIRROR,
-        "xbias vdd vcas 0 iref bias_en vcn vcp vgc_bias vsn tx_bias",
-        f"vvgc vgc 0 {vgc:.6g}",
+        *awake_bias(vgc),
         "xdecap vdd 0 vgc tx_decap",
         "",
         "* late falls through kit inverters with early held high",
