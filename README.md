@@ -103,7 +103,11 @@ Planted faults, each a patch that signoff applies to a copy:
 | seq_count_one_short | the wake-up count compared one short | row seq_bench | caught |
 | gate_via_missing (pa_core) | a via missing on the switch gate riser | LVS | caught |
 
-`signoff run signoff/rieta.toml --release` was tried once on the same commit. RELEASE_RESULT
+`signoff run signoff/rieta.toml --release` was tried once, on the circuits, benches and configuration of the run
+above, and took 14 min of wall time. It ended in SIGNOFF FAIL, as a release must while items are open: the spec check
+failed on energy, width, width_mismatch and width_slow_trig (27 of 31 items passed, with the same figures as above),
+and the fault check failed on late_taper_stage_narrow, which cannot be judged while the width row fails. No release is
+cut.
 
 ![tx_pa_core drawn](doc/figures/pa_core_layout.png)
 
@@ -130,7 +134,7 @@ as the time from its deck being written to its last file being written (fault ru
 | seq_bench, seq_reset | 2 | 0.1 |
 | seq_flow (two cores) | 1 | 1.0 of wall time |
 
-The faults took 242 s of wall time in the same run. CI_RESULT
+The faults took 242 s of wall time in the same run.
 
 ## Running
 
