@@ -137,35 +137,32 @@ def stack_dc_deck(env, parameters, vgc):
         "",
         ".control",
         "set num_threads=1",
-        "save i(vdrain) v(xpa.g) v(xpa.mid) v(vgc)",
+        "save i(vdrain) v(xpa.g) v(xpa.mid)",
     ]
     for index, share in enumerate(GATE_SHARES):
         lines += [
             f"alter vgate = {share * vdd:.5f}",
             f"dc vdrain 0 {DRAIN_TOP_SHARE * vdd:.4f} {DRAIN_STEP_V}",
-            f"wrdata dc{index}.dat -i(vdrain) v(xpa.g) v(xpa.mid) v(vgc)",
+            f"wrdata dc{index}.dat -i(vdrain) v(xpa.g) v(xpa.mid)",
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def stack_dc(env):
+def stack_dc(env, vgc):
     """Switch and cascode fitted on their own from the dc sweep, with the middle node read across the stack."""
-    columns = [[], [], [], [], []]
+    columns = [[], [], [], []]
     top = DRAIN_TOP_SHARE * env["vdd"]
     for index in range(len(GATE_SHARES)):
-        drain, values = read_wrdata(env["dir"] / f"dc{index}.dat", 4)
+        drain, values = read_wrdata(env["dir"] / f"dc{index}.dat", 3)
         if drain[-1] < top - DRAIN_STEP_V:
             raise BenchError(f"the dc sweep {index} stops at {drain[-1]:.3f} V, short of {top:.3f} V")
         for column, value in zip(columns, (drain, *values)):
             column.extend(value)
-    drain, current, gate, middle, cascode_gate = (np.array(column) for column in columns)
-    vgc = float(cascode_gate.mean())
-    if np.ptp(cascode_gate) > 0.01 * vgc:
-        raise BenchError(f"the cascode gate moves by {np.ptp(cascode_gate):.3f} V over the dc sweep")
+    drain, current, gate, middle = (np.array(column) for column in columns)
     switch = fit_stack(middle, gate, current, env["vdd"])
     cascode = fit_stack(drain - middle, vgc - middle, current, vgc)
-    return switch, cascode, vgc, float(current[gate >= 0.99 * gate.max()].max())
+    return switch, cascode, float(current[gate >= 0.99 * gate.max()].max())
 
 
 def turnoff_deck(env, parameters, current, c1_units, vgc):
@@ -363,7 +360,8 @@ def pulse_figures(t, columns, vdd):
 def cascode_gate_at_trigger(t, trig, cascode_gate):
     """The cascode gate just ahead of the last trigger edge, before the pulse draws on it."""
     edge = rising_edges(t, trig)[-1]
-    level = float(np.interp(edge - LEAD, t, cascode_gate))
+    # rounded as the decks print it, so the fit and the held source agree
+    level = float(f"{np.interp(edge - LEAD, t, cascode_gate):.6g}")
     if not level > 0:
         raise BenchError(f"the cascode gate is at {level:.4g} V when the trigger comes")
     return level
@@ -382,7 +380,7 @@ def main():
         vgc = cascode_gate_at_trigger(t, columns[0], columns[4] - columns[2])
 
         run_ngspice(env["dir"], "stack_dc", stack_dc_deck(env, parameters, vgc))
-        switch, cascode, _, largest = stack_dc(env)
+        switch, cascode, largest = stack_dc(env, vgc)
         cd, cmid, c1 = turnoff_capacitances(env, parameters, netlist_text, TURNOFF_SHARE * largest, vgc)
 
         values = {
