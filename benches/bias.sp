@@ -16,7 +16,9 @@ lvss vss_bond vss 1n
 
 * logic drivers on a supply of their own
 vlogic logic 0 {vdd}
-ven en_in 0 pwl(0 0 200n 0 200.1n {vdd} 3.2u {vdd} 3.2001u 0)
+ven en_pwl 0 pwl(0 0 200n 0 200.1n {vdd} 3.2u {vdd} 3.2001u 0)
+* held high for the operating point that gives vgc's dc value, then zeroed for the transient
+vop en_in en_pwl {vdd}
 vlow low_in 0 0
 xbuf_en bias_en en_in logic 0 sg13g2_buf_1
 xbuf_trig trig low_in logic 0 sg13g2_buf_4
@@ -58,10 +60,12 @@ cw_vsn vsn vss 20f
 cw_vgc vgc vss 40f
 
 .save v(bias_en) v(vgc) v(xpa.mid) v(iref) v(vcn) i(vvdd) i(vvcas)
-.tran 0.2n 3.6u
 .control
 set num_threads=1
-run
+op
+wrdata bias_op.dat v(vgc) v(xpa.mid)
+alter vop dc=0
+tran 0.2n 3.6u
 wrdata bias.dat v(bias_en) v(vgc) v(xpa.mid) v(iref) v(vcn) i(vvdd) i(vvcas)
 .endc
 .end

@@ -10,6 +10,23 @@ xp_en en lag VDD VDD sg13_hv_pmos w=4u l=0.45u
 xn_enb enb en VSS VSS sg13_hv_nmos w=1u l=0.45u
 xp_enb enb en VDD VDD sg13_hv_pmos w=2u l=0.45u
 
+* start-up kick
+* vcp and vsn start from their rails and would slew for hundreds of ns on their microampere legs. a kick of a
+* few ns drives both past their operating points, and their own diodes bring them back within tens of ns.
+xr_kd en kd VSS rppd w=0.5u l=80u b=0  ; about 5 ns
+xc_kd kd VSS cap_cmim w=10u l=10u
+xn_kdclr kd lag VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn_kdb kdb kd VSS VSS sg13_hv_nmos w=1u l=0.45u
+xp_kdb kdb kd VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_ka kickb en kn VSS sg13_hv_nmos w=2u l=0.45u
+xn_kb kn kdb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_ka kickb en VDD VDD sg13_hv_pmos w=2u l=0.45u
+xp_kb kickb kdb VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_kick kick kickb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_kick kick kickb VDD VDD sg13_hv_pmos w=4u l=0.45u
+xn_kvcp VCP kick VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_kvsn VSN kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
+
 * reference cut and vdd-scaled component
 xn_cut IREF en VCN VSS sg13_lv_nmos w=3u l=0.5u
 xp_cut IREF enb VCN VDD sg13_lv_pmos w=3u l=0.5u  ; transmission gate, the nmos alone starves the reference at slow
@@ -63,6 +80,11 @@ xn_pb pbm VSN VSS VSS sg13_hv_nmos w=1u l=4u  ; a quarter of the sink bias, so t
 xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; cuts the leg in sleep
 xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+* nine more legs in the settling window, at the same density, so pb slews ten times faster
+xp_pbx pbd pb VCAS VCAS sg13_hv_pmos w=9u l=2u
+xp_pbxs pbd ta pb VCAS sg13_hv_pmos w=2u l=0.45u
+xn_pbx pbd VSN pbs VSS sg13_hv_nmos w=9u l=4u
+xn_pbxs pbs tb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * replica of m2 with the follower's level shift in its drain
 xp_r rep pb VCAS VCAS sg13_hv_pmos w=1u l=2u
@@ -77,6 +99,13 @@ xn_rmc rmid lc VSS VSS sg13_hv_nmos w=1u l=0.45u
 xp_reps rep lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 xp_vps vp lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 
+* stack helper in the settling window, nine times the stack at nine times its current
+xp_rx rxs pb VCAS VCAS sg13_hv_pmos w=9u l=2u
+xp_rxs rmid ta rxs VCAS sg13_hv_pmos w=2u l=0.45u
+xn_rm1x rmid rmid rm2x VSS sg13_hv_nmos w=9u l=1u
+xn_rm2x rm2x rm2x rmxs VSS sg13_lv_nmos w=6.3u l=2u
+xn_rmxs rmxs tb VSS VSS sg13_hv_nmos w=4u l=0.45u
+
 * follower onto vgc
 xp_q VGC pb VCAS VCAS sg13_hv_pmos w=10u l=2u  ; 2.4 uA, ten times the replica
 xp_f VSS vp VGC VCAS sg13_hv_pmos w=60u l=0.45u ng=12
@@ -89,6 +118,63 @@ xp_up2 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up3 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_up4 up pug VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xr_up up VGC VSS rppd w=20u l=8.4u b=0  ; 110 ohm, with 110 pF about 14 ns
+
+* settling window
+* the clears hang on lag, which falls at once, because clears on enb held en near 0.6 v at slow against the rc loads
+xr_dly2 en dly2 VSS rppd w=0.5u l=500u b=0  ; about 0.6 us at tt, past the sequencer's release
+xc_dly2 dly2 VSS cap_cmim w=40u l=40u
+xn_d2clr dly2 lag VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn_d2b d2b dly2 VSS VSS sg13_hv_nmos w=1u l=0.45u
+xp_d2b d2b dly2 VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_wa2 winb en wn2 VSS sg13_hv_nmos w=2u l=0.45u
+xn_wb2 wn2 d2b VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_wa2 winb en VDD VDD sg13_hv_pmos w=2u l=0.45u
+xp_wb2 winb d2b VDD VDD sg13_hv_pmos w=2u l=0.45u
+xn_win win winb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_win win winb VDD VDD sg13_hv_pmos w=4u l=0.45u
+xn_ta ta win VSS VSS sg13_hv_nmos w=2u l=0.45u
+xn_tb tb winb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_ta ta tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_tb tb ta VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+
+* follower copy, a fifth at the same density, as the pull-ups' reference
+xp_qr vgr pb VCAS VCAS sg13_hv_pmos w=2u l=2u
+xp_fr VSS vp vgr VCAS sg13_hv_pmos w=12u l=0.45u ng=2
+xp_vgrs vgr lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+
+* vgc pull-up and pull-down in the settling window
+* each side's diode carries only the rectified difference of its pair's currents, the mirror giving the other
+* side 10% more, so each stops a few mV short of vgr and the two never fight over a standing current.
+xn_ca ca vgr ct VSS sg13_hv_nmos w=4u l=0.5u  ; small gates, since vgr has only a 0.5 uA leg
+xn_cb cb VGC ct VSS sg13_hv_nmos w=4u l=0.5u
+* the switch sits at the pair's sources, so the resistor's capacitance is not charged through the pair in sleep
+xn_cs ct tb cts VSS sg13_hv_nmos w=4u l=0.45u
+xr_ct cts VSS VSS rppd w=1u l=200u b=0  ; about 15 uA while the window is open
+xp_db cb cb VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xp_mb ca cb VCAS VCAS sg13_hv_pmos w=4.4u l=0.45u
+xp_da ca ca VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xp_caoff ca tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_cboff cb tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_lu1 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10  ; fifty times the diode
+xp_lu2 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_lu3 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+xp_lu4 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
+
+
+xn_ca2 ca2 vgr ct2 VSS sg13_hv_nmos w=4u l=0.5u
+xn_cb2 cb2 VGC ct2 VSS sg13_hv_nmos w=4u l=0.5u
+xn_cs2 ct2 tb cts2 VSS sg13_hv_nmos w=4u l=0.45u
+xr_ct2 cts2 VSS VSS rppd w=1u l=200u b=0
+xp_da2 ca2 ca2 VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xp_ma2 cb2 ca2 VCAS VCAS sg13_hv_pmos w=4.4u l=0.45u
+xp_db2 cb2 cb2 VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xp_mo dd cb2 VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xn_dd dd dd VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_ca2off ca2 tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_cb2off cb2 tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xn_ddoff dd ta VSS VSS sg13_hv_nmos w=1u l=0.45u
+xn_ld1 VGC dd VSS VSS sg13_hv_nmos w=50u l=0.45u ng=10
+xn_ld2 VGC dd VSS VSS sg13_hv_nmos w=50u l=0.45u ng=10
 
 * cascode gate held at vss in sleep
 xn_g VGC lc VSS VSS sg13_hv_nmos w=10u l=0.45u

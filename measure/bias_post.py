@@ -3,8 +3,8 @@ import sys
 import numpy as np
 
 from measure.energy import mean_current
-from measure.post import read, run
-from measure.waveform import checked, crossings, mean
+from measure.post import read, run, run_folder
+from measure.waveform import checked, crossings, mean, read_operating_point
 
 EARLY = 50e-9
 LATE = 150e-9
@@ -31,7 +31,16 @@ def sleep_current(t, current, spans):
     return max(-1e6 * mean_current(t, current, start, end) for start, end in spans)
 
 
+def dc_gate():
+    """vgc from the operating point with bias_en high."""
+    value, _middle = read_operating_point(run_folder() / "bias_op.dat", 2)
+    if not value > 0:
+        raise ValueError(f"vgc's dc value is {value:.6g} V")
+    return value
+
+
 def measure():
+    settled = dc_gate()
     t, (enable, gate, middle, pin, vcn, vdd, vcas) = read("bias.dat", 7)
     wake, sleep = enable_edges(t, enable)
     if wake - SLEEP < t[0] or sleep + SLEEP > t[-1]:
@@ -40,9 +49,6 @@ def measure():
         raise ValueError(f"bias_en is high for only {1e9 * (sleep - wake):.6g} ns")
 
     settled_start = sleep - SETTLE
-    settled = mean(t, gate, settled_start, sleep)
-    if settled <= 0:
-        raise ValueError(f"vgc settles at {settled:.6g} V")
 
     def error_pct(delay):
         return 100 * abs(float(np.interp(wake + delay, t, gate)) - settled) / settled

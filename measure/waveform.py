@@ -55,6 +55,25 @@ def read_wrdata(path, count):
     return t, columns
 
 
+def read_operating_point(path, count):
+    """Read `count` values that `wrdata` wrote after an `op`, one row of "x a x b ...", as [a, b, ...]."""
+    try:
+        with open(path) as file:
+            rows = [line.split() for line in file if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+
+    if len(rows) != 1 or len(rows[0]) != 2 * count:
+        raise ValueError(f"{path}: expected one row of {2 * count} fields")
+    try:
+        values = [float(field) for field in rows[0][1::2]]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not all(np.isfinite(values)):
+        raise ValueError(f"{path}: a value is not finite")
+    return values
+
+
 def uniform(t, y, step):
     """Resample y onto t[0] + k step by linear interpolation; return (grid, values)."""
     t, y = checked(t, y)

@@ -9,7 +9,7 @@ from measure.fano import fractional_bandwidth, gamma_min
 from measure.psd import psd_lines_dbm_per_mhz
 from measure.pulse import bursts, duration, inband_fraction, vpp
 from measure.sweep import optimum_load
-from measure.waveform import crossings, mean, read_wrdata, uniform, window
+from measure.waveform import crossings, mean, read_operating_point, read_wrdata, uniform, window
 
 SIGMA = 75e-12
 F0 = 6.85e9
@@ -34,6 +34,23 @@ def write_wrdata(path, t, *columns):
 
 
 # waveform files
+
+def test_read_operating_point_returns_the_values(tmp_path):
+    (tmp_path / "op.dat").write_text(" 0.0e+00 1.65e+00 0.0e+00 9.5e-01 \n")
+    assert read_operating_point(tmp_path / "op.dat", 2) == [1.65, 0.95]
+
+
+@pytest.mark.parametrize("text", ["", " 0 1.65 0 0.95\n 0 1.6 0 0.9\n", " 0 1.65\n", " 0 1.65 0 nan\n", " 0 a 0 b\n"])
+def test_read_operating_point_rejects_a_bad_file(tmp_path, text):
+    (tmp_path / "op.dat").write_text(text)
+    with pytest.raises(ValueError):
+        read_operating_point(tmp_path / "op.dat", 2)
+
+
+def test_read_operating_point_needs_the_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_operating_point(tmp_path / "missing.dat", 1)
+
 
 def test_read_wrdata_returns_time_and_columns(tmp_path):
     t = uneven_grid((0, 1e-9, 1e-11), (1e-9, 2e-9, 1e-12))

@@ -16,7 +16,13 @@ def write_wrdata(path, t, *columns):
             file.write("".join(f" {row[0]:.12e} {value:.12e}" for value in row[1:]) + " \n")
 
 
-def run_post(folder):
+def write_operating_point(path, gate=1.5, middle=0.95):
+    path.write_text(f" 1.2e+00 {gate:.12e} 1.2e+00 {middle:.12e} \n")
+
+
+def run_post(folder, gate_dc=1.5):
+    if gate_dc is not None:
+        write_operating_point(folder / "bias_op.dat", gate_dc)
     return run_measurement("bias_post", folder, CORNER="tt", VDD="1.2")
 
 
@@ -70,8 +76,33 @@ def test_bias_post_takes_the_larger_sleep_current(tmp_path, before, after, vdd_w
     assert figures["icas_off_ua"] == pytest.approx(vcas_worst, rel=1e-3)
 
 
+@pytest.mark.parametrize("gate_dc", [1.6, 1.4])
+def test_bias_post_judges_vgc_against_its_dc_value(tmp_path, gate_dc):
+    write_wrdata(tmp_path / "bias.dat", *bias_record())
+
+    status, figures = run_post(tmp_path, gate_dc)
+
+    assert status == 0
+    assert figures["vgc_v"] == pytest.approx(gate_dc, abs=1e-9)
+    late = 1.5 + 0.3 * np.exp(-150 / 40)
+    assert figures["vgc_150ns_pct"] == pytest.approx(100 * abs(late - gate_dc) / gate_dc, rel=1e-3)
+
+
 def test_bias_post_needs_the_record(tmp_path):
     status, _ = run_post(tmp_path)
+    assert status != 0
+
+
+def test_bias_post_needs_the_operating_point(tmp_path):
+    write_wrdata(tmp_path / "bias.dat", *bias_record())
+    status, _ = run_post(tmp_path, gate_dc=None)
+    assert status != 0
+
+
+def test_bias_post_rejects_a_garbled_operating_point(tmp_path):
+    write_wrdata(tmp_path / "bias.dat", *bias_record())
+    (tmp_path / "bias_op.dat").write_text(" 1.2 1.5 1.2 0.95\n 1.2 1.5 1.2 0.95\n")
+    status, _ = run_measurement("bias_post", tmp_path, CORNER="tt", VDD="1.2")
     assert status != 0
 
 
