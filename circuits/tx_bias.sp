@@ -26,6 +26,7 @@ xn_kick kick kickb VSS VSS sg13_hv_nmos w=2u l=0.45u
 xp_kick kick kickb VDD VDD sg13_hv_pmos w=4u l=0.45u
 xn_kvcp VCP kick VSS VSS sg13_hv_nmos w=2u l=0.45u
 xp_kvsn VSN kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
+xp_krm rmid kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 * reference cut and vdd-scaled component
 xn_cut IREF en VCN VSS sg13_lv_nmos w=3u l=0.5u
@@ -83,7 +84,7 @@ xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 * nine more legs in the settling window, at the same density, so pb slews ten times faster
 xp_pbx pbd pb VCAS VCAS sg13_hv_pmos w=9u l=2u
 xp_pbxs pbd ta pb VCAS sg13_hv_pmos w=2u l=0.45u
-xn_pbx pbd VSN pbs VSS sg13_hv_nmos w=9u l=4u
+xn_pbx pbd VSN pbs VSS sg13_hv_nmos w=8.1u l=4u
 xn_pbxs pbs tb VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * replica of m2 with the follower's level shift in its drain
@@ -150,12 +151,12 @@ xn_cb cb VGC ct VSS sg13_hv_nmos w=4u l=0.5u
 * the switch sits at the pair's sources, so the resistor's capacitance is not charged through the pair in sleep
 xn_cs ct tb cts VSS sg13_hv_nmos w=4u l=0.45u
 xr_ct cts VSS VSS rppd w=1u l=200u b=0  ; about 15 uA while the window is open
-xp_db cb cb VCAS VCAS sg13_hv_pmos w=4u l=0.45u
-xp_mb ca cb VCAS VCAS sg13_hv_pmos w=4.4u l=0.45u
-xp_da ca ca VCAS VCAS sg13_hv_pmos w=4u l=0.45u
+xp_db cb cb VCAS VCAS sg13_hv_pmos w=2u l=0.45u
+xp_mb ca cb VCAS VCAS sg13_hv_pmos w=2.2u l=0.45u
+xp_da ca ca VCAS VCAS sg13_hv_pmos w=2u l=0.45u
 xp_caoff ca tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
 xp_cboff cb tb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
-xp_lu1 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10  ; fifty times the diode
+xp_lu1 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10  ; a hundred times the diode
 xp_lu2 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_lu3 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xp_lu4 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
