@@ -1,19 +1,32 @@
-rieta energy: five triggers at 10 MHz after wake-up
+rieta energy: five triggers at 10 MHz, 2 us after wake-up, bias at its DC level
 .param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+* the clock stops after eight periods, three edges after the sequencer releases the trigger
+vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
 vrst rst_in 0 {vdd}
-ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
-vtrig trig_in 0 pwl(0 0 170n 0 170.05n {vdd} 190n {vdd} 190.05n 0 270n 0 270.05n {vdd} 290n {vdd} 290.05n 0 370n 0 370.05n {vdd} 390n {vdd} 390.05n 0 470n 0 470.05n {vdd} 490n {vdd} 490.05n 0 570n 0 570.05n {vdd} 590n {vdd} 590.05n 0)
+ven en_in en_awake pwl(0 0 2n 0 2.1n {vdd})
+ven_awake en_awake 0 0
+vtrig trig_in 0 pwl(0 0 2002n 0 2002.05n {vdd} 2022n {vdd} 2022.05n 0 2102n 0 2102.05n {vdd} 2122n {vdd}
++ 2122.05n 0 2202n 0 2202.05n {vdd} 2222n {vdd} 2222.05n 0 2302n 0 2302.05n {vdd} 2322n {vdd} 2322.05n 0
++ 2402n 0 2402.05n {vdd} 2422n {vdd} 2422.05n 0)
+.csparam en_level={vdd}
 
-.save v(trig_pin) v(vdd_src) i(vvdd) v(vcas_src) i(vvcas) v(vref_src) i(vvref) i(l.xdut.xlead_l1s.llead)
-.tran 20p 680n
+.save v(trig_pin) v(vdd_pin) i(vvdd) v(vcas_pin) i(vvcas) v(vref_src) i(viref) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv)
++ v(xdut.vcn) v(xdut.bias_en) i(l.xdut.xlead_l1s.llead)
+.tran 20p 2512n 0 0.5n
 .control
 set num_threads=1
+
+* awake operating point
+alter ven_awake dc = en_level
+op
+print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+alter ven_awake dc = 0
+
 run
-wrdata energy.dat v(trig_pin) v(vdd_src) i(vvdd) v(vcas_src) i(vvcas) v(vref_src) i(vvref)
+wrdata energy.dat v(trig_pin) v(vdd_pin) i(vvdd) v(vcas_pin) i(vvcas) v(vref_src) i(viref) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn)
 wrdata coil.dat i(l.xdut.xlead_l1s.llead)
 .endc
 .end

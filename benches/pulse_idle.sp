@@ -3,16 +3,26 @@ rieta pulse after a microsecond awake and idle
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+* the clock stops after eight periods, three edges after the sequencer releases the trigger
+vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
 vrst rst_in 0 {vdd}
-ven en_in 0 pwl(0 0 2n 0 2.1n {vdd})
+ven en_in en_awake pwl(0 0 2n 0 2.1n {vdd})
+ven_awake en_awake 0 0
 vtrig trig_in 0 pwl(0 0 1070n 0 1070.05n {vdd})
+.csparam en_level={vdd}
 
-.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc)
-.tran 20p 1073n
+.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(rdy_pin) v(xdut.bias_en)
+.tran 20p 1073n 0 0.5n
 .control
 set num_threads=1
+
+* awake operating point
+alter ven_awake dc = en_level
+op
+print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+alter ven_awake dc = 0
+
 run
-wrdata pulse.dat v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc)
+wrdata pulse.dat v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(rdy_pin)
 .endc
 .end

@@ -1,18 +1,28 @@
-rieta wake-up: trigger held high before enable, one more pulse after release
+rieta wake-up: trigger held high before enable, and a reference pulse 2 us after enable
 .param vdd=1.2 vcas=1.8 iref=10u lead=1
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+* the clock stops after eight periods, three edges after the sequencer releases the trigger
+vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
 vrst rst_in 0 {vdd}
-ven en_in 0 pwl(0 0 10n 0 10.1n {vdd})
-vtrig trig_in 0 pwl(0 {vdd} 185n {vdd} 185.05n 0 195n 0 195.05n {vdd})
+ven en_in en_awake pwl(0 0 10n 0 10.1n {vdd})
+ven_awake en_awake 0 0
+vtrig trig_in 0 pwl(0 {vdd} 185n {vdd} 185.05n 0 2010n 0 2010.05n {vdd})
+.csparam en_level={vdd}
 
-.save v(en_pin) v(out)
-.tran 20p 198n
+.save v(en_pin) v(out) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en)
+.tran 20p 2013n 0 0.5n
 .control
 set num_threads=1
+
+* awake operating point
+alter ven_awake dc = en_level
+op
+print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+alter ven_awake dc = 0
+
 run
-wrdata wakeup.dat v(en_pin) v(out)
+wrdata wakeup.dat v(en_pin) v(out) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn)
 .endc
 .end

@@ -3,16 +3,26 @@ rieta wake-up after a 15 ns low pulse on enable, shorter than one clock period
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n)
+* the count restarts at the last rise of EN, so the clock runs twelve periods, four edges past the release
+vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 12)
 vrst rst_in 0 {vdd}
-ven en_in 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd})
-vtrig trig_in 0 pwl(0 {vdd} 250n {vdd} 250.05n 0 260n 0 260.05n {vdd})
+ven en_in en_awake pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd})
+ven_awake en_awake 0 0
+vtrig trig_in 0 pwl(0 {vdd} 250n {vdd} 250.05n 0 2075n 0 2075.05n {vdd})
+.csparam en_level={vdd}
 
-.save v(en_pin) v(out)
-.tran 20p 263n
+.save v(en_pin) v(out) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en)
+.tran 20p 2078n 0 0.5n
 .control
 set num_threads=1
+
+* awake operating point
+alter ven_awake dc = en_level
+op
+print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+alter ven_awake dc = 0
+
 run
-wrdata wakeup.dat v(en_pin) v(out)
+wrdata wakeup.dat v(en_pin) v(out) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn)
 .endc
 .end

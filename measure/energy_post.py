@@ -2,11 +2,14 @@ import sys
 
 import numpy as np
 
+from measure.awake import check_release, read_dc, worst_dc_distances
 from measure.energy import supply_energy
-from measure.post import read, run
+from measure.post import read, run, setting
+from measure.pulse_post import LEAD
 from measure.waveform import rising_edges
 
 PULSES = 4
+COLUMNS = 11
 
 # the window closes this share of a period after the last trigger, so every
 # pulse in it has rung down and the next trigger has not come
@@ -29,14 +32,37 @@ def pulse_window(t, trig):
     return end - PULSES * period, end
 
 
-def measure():
-    t, (trig, *supplies) = read("energy.dat", 7)
-    volts, currents = supplies[0::2], supplies[1::2]
-    start, end = pulse_window(t, trig)
+def pin_energies(t, columns, start, end):
+    """Energy into the VDD, VCAS and IREF pins over [start, end].
 
-    # a supply that delivers power carries negative current in ngspice
-    delivered = supply_energy(t, volts, [-i for i in currents], start, end)
-    return {"pulse_pj": 1e12 * delivered / PULSES}
+    IREF is counted as its pin current times the reference supply, which leaves the bench mirror's
+    own diode leg out.
+    """
+    _, vdd, idd, vcas, icas, vref, iref, *_ = columns
+    # a supply that delivers power carries negative current in ngspice, and viref reads the pin current as positive
+    return {
+        "vdd": supply_energy(t, [vdd], [-idd], start, end),
+        "vcas": supply_energy(t, [vcas], [-icas], start, end),
+        "iref": supply_energy(t, [vref], [iref], start, end),
+    }
+
+
+def measure():
+    t, columns = read("energy.dat", COLUMNS)
+    trig, ready, cascode, supply, bias = columns[0], *columns[7:]
+    vdd = setting("VDD")
+    dc = read_dc(vdd)
+
+    start, end = pulse_window(t, trig)
+    edges = rising_edges(t, trig)
+    check_release(t, ready, vdd, edges[-PULSES - 1])
+    counted = edges[-PULSES:]
+
+    energies = pin_energies(t, columns, start, end)
+    return {
+        "pulse_pj": 1e12 * sum(energies.values()) / PULSES,
+        **worst_dc_distances(t, {"vgc": cascode, "vdrv": supply, "vcn": bias}, counted - LEAD, dc),
+    }
 
 
 if __name__ == "__main__":

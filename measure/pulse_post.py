@@ -1,5 +1,8 @@
 import sys
 
+import numpy as np
+
+from measure.awake import check_release, dc_distances, read_dc
 from measure.post import read, run, setting
 from measure.pulse import duration, inband_fraction, vpp
 from measure.waveform import mean, rising_edges, window
@@ -15,10 +18,12 @@ def vgc_dip(t, cascode, edge):
 
 
 def measure():
-    t, (trig, out, drain, middle, ground, cascode) = read("pulse.dat", 6)
+    t, (trig, out, drain, middle, ground, cascode, supply, bias, ready) = read("pulse.dat", 9)
     vdd = setting("VDD")
+    dc = read_dc(vdd)
 
     edge = rising_edges(t, trig)[-1]
+    check_release(t, ready, vdd, edge)
     start, end = edge - LEAD, t[-1]
     times, pulse = window(t, out, start, end)
     swing = vpp(t, out, start, end)
@@ -32,6 +37,8 @@ def measure():
         "vds_hv_max_v": float((drain - middle).max()),
         "mid_rest_v": mean(t, middle - ground, edge - REST, edge),
         "vgc_dip_v": vgc_dip(t, cascode - ground, edge),
+        "vgc_v": float(np.interp(start, t, cascode)),
+        **dc_distances(t, {"vgc": cascode, "vdrv": supply, "vcn": bias}, start, dc),
     }
 
 

@@ -160,6 +160,7 @@ def test_load_energy_rejects_bad_input(case):
 # energy split
 
 def energy_record(edges, stop, coil_share):
+    """VDD draws 2 mA, of which coil_share flows through L1 on average, VCAS 5 uA and IREF 10 uA."""
     t = np.arange(0, stop, 0.5e-9)
     trig = np.zeros_like(t)
     for edge in edges:
@@ -167,8 +168,10 @@ def energy_record(edges, stop, coil_share):
                                           [0, 1.2, 1.2, 0], left=0, right=0))
     idd = -np.full_like(t, 2e-3)
     coil = coil_share * 2e-3 * (1 + np.sin(2 * np.pi * 10e6 * t))
+    ready = 1.2 * np.interp(t, [9e-9, 11e-9], [0, 1])
     return t, (trig, np.full_like(t, 1.2), idd, np.full_like(t, 1.8), np.full_like(t, -5e-6),
-               np.full_like(t, 1.2), np.full_like(t, -10e-6)), coil
+               np.full_like(t, 1.1), np.full_like(t, 10e-6), ready, np.full_like(t, 1.6),
+               np.full_like(t, 1.2), np.full_like(t, 0.5)), coil
 
 
 def run_split(folder):
@@ -188,14 +191,18 @@ def test_energy_split_between_l1_and_the_rest(tmp_path, coil_share):
     assert status == 0
     assert figures["l1_pj"] == pytest.approx(coil_share * per_pulse, rel=1e-3)
     assert figures["vdd_rest_pj"] == pytest.approx((1 - coil_share) * per_pulse, rel=1e-3)
+    assert figures["vcas_pj"] == pytest.approx(1.8 * 5e-6 * 100e-9 * 1e12, rel=1e-6)
+    assert figures["iref_pj"] == pytest.approx(1.1 * 10e-6 * 100e-9 * 1e12, rel=1e-6)
 
 
-@pytest.mark.parametrize("case", ["no coil file", "other time steps", "four edges"])
+@pytest.mark.parametrize("case", ["no coil file", "other time steps", "four edges", "seven columns"])
 def test_energy_split_fails_on_bad_input(tmp_path, case):
     edges = [20e-9 + 100e-9 * k for k in range(6)]
     if case == "four edges":
         edges = edges[2:]
     t, columns, coil = energy_record(edges, 630e-9, 0.5)
+    if case == "seven columns":
+        columns = columns[:7]
     write_wrdata(tmp_path / "energy.dat", t, *columns)
     if case == "other time steps":
         write_wrdata(tmp_path / "coil.dat", t[::2], coil[::2])
