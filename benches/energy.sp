@@ -19,6 +19,10 @@ vtrig trig_in 0 pwl(0 0 2002n 0 2002.05n {vdd} 2022n {vdd} 2022.05n 0 2102n 0 21
 .control
 set num_threads=1
 
+* wrdata prints times to numdgt digits, and the init's ten merge the sub-femtosecond steps
+* that ngspice takes after a breakpoint near 2 us into one time
+set numdgt=15
+
 * awake operating point
 alter ven_awake dc = en_level
 op

@@ -233,6 +233,8 @@ def transistor_deck(env, circuit, parameters, tran):
         tran,
         ".control",
         "set num_threads=1",
+        # the trigger comes microseconds into the run, where ten digits merge its shortest steps into one time
+        "set numdgt=15",
         "run",
         f"wrdata transistors.dat {SAVED_TRANSISTORS}",
         ".endc",

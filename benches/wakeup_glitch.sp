@@ -16,6 +16,10 @@ vtrig trig_in 0 pwl(0 {vdd} 250n {vdd} 250.05n 0 2075n 0 2075.05n {vdd})
 .control
 set num_threads=1
 
+* wrdata prints times to numdgt digits, and the init's ten merge the sub-femtosecond steps
+* that ngspice takes after a breakpoint near 2 us into one time
+set numdgt=15
+
 * awake operating point
 alter ven_awake dc = en_level
 op
