@@ -14,7 +14,7 @@ vtrig trig_in 0 pwl(0 0 2002n 0 2002.05n {vdd} 2022n {vdd} 2022.05n 0 2102n 0 21
 .csparam en_level={vdd}
 
 .save v(trig_pin) v(vdd_pin) i(vvdd) v(vcas_pin) i(vvcas) v(vref_src) i(viref) v(rdy_pin) v(xdut.vgc) v(xdut.vdrv)
-+ v(xdut.vcn) v(xdut.bias_en) i(l.xdut.xlead_l1s.llead)
++ v(xdut.vcn) v(xdut.bias_en) v(en_awake) i(l.xdut.xlead_l1s.llead)
 .tran 20p 2512n 0 0.5n
 .control
 set num_threads=1
@@ -24,9 +24,16 @@ set num_threads=1
 set numdgt=15
 
 * awake operating point
-alter ven_awake dc = en_level
-op
-print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+* a plain op with EN high does not converge with tx_bias's settling window, since gmin and source stepping
+* both fail, so EN is swept up from sleep and the sweep's last point is taken
+dc ven_awake 0 $&en_level 0.04
+let top = length(v(en_awake)) - 1
+let en = v(en_awake)[top]
+let vgc = v(xdut.vgc)[top]
+let vdrv = v(xdut.vdrv)[top]
+let vcn = v(xdut.vcn)[top]
+let bias_en = v(xdut.bias_en)[top]
+print en vgc vdrv vcn bias_en > awake_dc.txt
 alter ven_awake dc = 0
 
 run

@@ -11,7 +11,7 @@ ven_awake en_awake 0 0
 vtrig trig_in 0 pwl(0 0 2002n 0 2002.05n {vdd})
 .csparam en_level={vdd}
 
-.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(rdy_pin) v(xdut.bias_en)
+.save v(trig_pin) v(out) v(xdut.d) v(xdut.xpa.mid) v(vss_pin) v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(rdy_pin) v(xdut.bias_en) v(en_awake)
 .tran 20p 2005n 0 0.5n
 .control
 set num_threads=1
@@ -21,9 +21,16 @@ set num_threads=1
 set numdgt=15
 
 * awake operating point
-alter ven_awake dc = en_level
-op
-print v(xdut.vgc) v(xdut.vdrv) v(xdut.vcn) v(xdut.bias_en) > awake_dc.txt
+* a plain op with EN high does not converge with tx_bias's settling window, since gmin and source stepping
+* both fail, so EN is swept up from sleep and the sweep's last point is taken
+dc ven_awake 0 $&en_level 0.04
+let top = length(v(en_awake)) - 1
+let en = v(en_awake)[top]
+let vgc = v(xdut.vgc)[top]
+let vdrv = v(xdut.vdrv)[top]
+let vcn = v(xdut.vcn)[top]
+let bias_en = v(xdut.bias_en)[top]
+print en vgc vdrv vcn bias_en > awake_dc.txt
 alter ven_awake dc = 0
 
 run

@@ -8,13 +8,15 @@ from measure.waveform import checked, crossings
 
 DC_FILE = "awake_dc.txt"
 NODES = ("vgc", "vdrv", "vcn")
+WITNESSES = ("en", "bias_en")
 AWAKE_SHARE = 0.9
+SWEEP_END = 1e-3
 
-LINE = re.compile(r"v\(xdut\.(\w+)\)\s*=\s*(\S+)")
+LINE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
 
 def read_dc(vdd, name=DC_FILE):
-    """DC levels of vgc, vdrv and vcn from the awake operating point that the deck prints."""
+    """DC levels of vgc, vdrv and vcn at the last point of the deck's sweep of EN up to VDD."""
     path = run_folder() / name
     try:
         text = path.read_text()
@@ -26,7 +28,7 @@ def read_dc(vdd, name=DC_FILE):
         if not line.strip():
             continue
         match = LINE.fullmatch(line.strip())
-        if not match or match.group(1) not in (*NODES, "bias_en"):
+        if not match or match.group(1) not in (*NODES, *WITNESSES):
             raise ValueError(f"{path}: cannot read {line.strip()!r}")
         node, word = match.groups()
         if node in values:
@@ -39,10 +41,12 @@ def read_dc(vdd, name=DC_FILE):
             raise ValueError(f"{path}: {node} is not finite")
         values[node] = value
 
-    # ngspice leaves the operating point's vectors out when op fails, so print writes none of them
-    missing = [node for node in (*NODES, "bias_en") if node not in values]
+    # print writes nothing when the sweep left no vectors, and a sweep that stops early ends below VDD
+    missing = [node for node in (*WITNESSES, *NODES) if node not in values]
     if missing:
         raise ValueError(f"{path}: no operating point for {', '.join(missing)}")
+    if abs(values["en"] - vdd) > SWEEP_END * vdd:
+        raise ValueError(f"the sweep of EN ends at {values['en']:.4g} V, not at VDD")
     if values["bias_en"] < AWAKE_SHARE * vdd:
         raise ValueError(f"bias_en is at {values['bias_en']:.4g} V in the operating point, so the macro was asleep")
     for node in NODES:

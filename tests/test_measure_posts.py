@@ -26,10 +26,10 @@ def bump(t, center, width):
     return np.exp(-((t - center) ** 2) / (2 * width**2))
 
 
-def write_dc(folder, vgc=1.65, vdrv=1.2, vcn=0.5, bias_en=1.2):
+def write_dc(folder, vgc=1.65, vdrv=1.2, vcn=0.5, bias_en=1.2, en=1.2):
     """The awake operating point as the decks print it."""
-    levels = {"vgc": vgc, "vdrv": vdrv, "vcn": vcn, "bias_en": bias_en}
-    (folder / "awake_dc.txt").write_text("".join(f"v(xdut.{node}) = {value:.10e}\n" for node, value in levels.items()))
+    levels = {"en": en, "vgc": vgc, "vdrv": vdrv, "vcn": vcn, "bias_en": bias_en}
+    (folder / "awake_dc.txt").write_text("".join(f"{node} = {value:.15e}\n" for node, value in levels.items()))
 
 
 def ready_at(t, rise, fall=None, vdd=1.2):
@@ -79,7 +79,7 @@ def pulse_record(first_amplitude, last_amplitude, early_bumps, late_bumps):
 def test_pulse_post_measures_the_last_pulse(tmp_path, first, last, early, late, lv_max, hv_max):
     t, *columns = pulse_record(first, last, early, late)
     write_wrdata(tmp_path / "pulse.dat", t, *columns)
-    write_dc(tmp_path, bias_en=1.08)
+    write_dc(tmp_path, bias_en=1.08, en=1.08)
 
     status, figures = run_post("pulse_post", tmp_path, VDD="1.08")
 
@@ -115,8 +115,8 @@ def test_pulse_post_measures_the_bias_against_its_dc_level(tmp_path, vgc, vdrv, 
 
 
 @pytest.mark.parametrize("case", ["no file", "no vdd", "eight columns", "nan", "no trigger", "short lead",
-                                  "no dc file", "failed op", "garbled dc", "dc twice", "asleep",
-                                  "ready late", "ready falls", "ready always high"])
+                                  "no dc file", "failed op", "garbled dc", "dc twice", "asleep", "sweep short",
+                                  "unknown node", "ready late", "ready falls", "ready always high"])
 def test_pulse_post_fails_on_bad_input(tmp_path, case):
     t, *columns = pulse_record(1.0, 1.0, (0.1, 0.1), (0.1, 0.1))
     vdd = "1.2"
@@ -140,16 +140,18 @@ def test_pulse_post_fails_on_bad_input(tmp_path, case):
         columns[8] = np.full_like(t, 1.2)
     if case != "no file":
         write_wrdata(tmp_path / "pulse.dat", t, *columns)
-    write_dc(tmp_path, bias_en=0.0 if case == "asleep" else 1.2)
+    write_dc(tmp_path, bias_en=0.0 if case == "asleep" else 1.2, en=0.96 if case == "sweep short" else 1.2)
     dc = tmp_path / "awake_dc.txt"
     if case == "no dc file":
         dc.unlink()
     elif case == "failed op":
         dc.write_text("")
     elif case == "garbled dc":
-        dc.write_text(dc.read_text().replace("v(xdut.vdrv) = 1.2", "v(xdut.vdrv) = 1.2x"))
+        dc.write_text(dc.read_text().replace("vdrv = 1.2", "vdrv = 1.2x"))
     elif case == "dc twice":
-        dc.write_text(dc.read_text() + "v(xdut.vgc) = 1.7\n")
+        dc.write_text(dc.read_text() + "vgc = 1.7\n")
+    elif case == "unknown node":
+        dc.write_text(dc.read_text() + "vcp = 0.7\n")
 
     status, _ = run_post("pulse_post", tmp_path, VDD=vdd)
     assert status != 0
