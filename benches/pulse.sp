@@ -3,7 +3,7 @@ rieta pulse: one trigger 2 us after wake-up, bias at its DC level, 50 ohm load
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-* the clock stops after eight periods, three edges after the sequencer releases the trigger
+* the clock stops after eight periods, two edges after the sequencer releases the trigger
 vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
 vrst rst_in 0 {vdd}
 ven en_in en_awake pwl(0 0 2n 0 2.1n {vdd})

@@ -3,7 +3,7 @@ rieta wake-up: trigger held high before enable, and a reference pulse 2 us after
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-* the clock stops after eight periods, three edges after the sequencer releases the trigger
+* the clock stops after eight periods, two edges after the sequencer releases the trigger
 vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 8)
 vrst rst_in 0 {vdd}
 ven en_in en_awake pwl(0 0 10n 0 10.1n {vdd})

@@ -3,7 +3,7 @@ rieta wake-up after a 15 ns low pulse on enable, shorter than one clock period
 .include ../circuits/rieta_tx.sp
 .include fixture.inc
 
-* the count restarts at the last rise of EN, so the clock runs twelve periods, four edges past the release
+* the count restarts at the last rise of EN, so the clock runs twelve periods, three edges past the release
 vclk clk_in 0 pulse(0 {vdd} 0 50p 50p 12.45n 25n 12)
 vrst rst_in 0 {vdd}
 ven en_in en_awake pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0 75n 0 75.1n {vdd})

@@ -12,7 +12,7 @@ The pulse, energy and wake-up benches judge the macro after its bias has settled
 | wakeup_glitch | 10 ns, low from 60 to 75 ns | as wakeup, reference at 2075 ns | as wakeup | 12 | 2078 ns |
 | pulse_idle | 2 ns | 1070 ns | as pulse | 8 | 1073 ns |
 
-The sequencer releases the trigger at the fifth clock edge after EN rises (125 ns, or 200 ns after the short low pulse of wakeup_glitch), and the clock stops three or four edges later. Its flops hold trig_en with the clock stopped. Every post requires RDY to cross VDD/2 before the judged trigger and never to fall back before the record ends. The transient steps at up to 0.5 ns (the fourth `.tran` argument), and the note on coarse steps compares each deck with a run at the old 20 ps.
+The sequencer releases the trigger at the fifth clock edge after EN rises (125 ns, or 200 ns after the short low pulse of wakeup_glitch), and the clock stops two or three edges later. Its flops hold trig_en with the clock stopped. Every post requires RDY to cross VDD/2 before the judged trigger and never to fall back before the record ends. The transient steps at up to 0.5 ns (the fourth `.tran` argument), and the note on coarse steps compares each deck with a run at the old 20 ps.
 
 The energy bench counts energy at the macro's pins: the VDD pin's voltage (vdd_pin) times the VDD current, the VCAS pin's voltage times the VCAS current, and the current into IREF times the reference supply (vref_src). The bench mirror's own diode leg and the fixture's 0.2 ohm and 1 nH leads are therefore left out. energy_split prints the parts: through L1, the rest of VDD, VCAS and IREF.
 
