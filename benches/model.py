@@ -119,7 +119,7 @@ def stack_dc_deck(env, parameters, vgc):
     """The core's own stage 5 and inverter 6 hold the gate at the level of their supply, the drain swept.
 
     tx_bias sets the sink, and the cascode gate is held at vgc, the level that the transmitter's own
-    cascode gate has when the trigger comes, because vgc is still short of its final level then.
+    cascode gate has when the pulse bench's trigger comes.
     """
     vdd = env["vdd"]
     lines = [
