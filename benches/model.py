@@ -119,7 +119,7 @@ def stack_dc_deck(env, parameters, vgc):
     """The core's own stage 5 and inverter 6 hold the gate at the level of their supply, the drain swept.
 
     tx_bias sets the sink, and the cascode gate is held at vgc, the level that the transmitter's own
-    cascode gate has when the trigger comes, because vgc is still short of its final level then.
+    cascode gate has when the pulse bench's trigger comes.
     """
     vdd = env["vdd"]
     lines = [
@@ -233,6 +233,8 @@ def transistor_deck(env, circuit, parameters, tran):
         tran,
         ".control",
         "set num_threads=1",
+        # the trigger comes microseconds into the run, where ten digits merge its shortest steps into one time
+        "set numdgt=15",
         "run",
         f"wrdata transistors.dat {SAVED_TRANSISTORS}",
         ".endc",
