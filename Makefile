@@ -30,7 +30,7 @@ search:
 
 # review cases outside CI, each writing its own folder under build/outside
 OUTSIDE = signoff sim benches/outside.toml
-.PHONY: findings crossings no-bias leads-doubled short-enable idle-pulse
+.PHONY: findings crossings no-bias leads-doubled short-enable idle-pulse burst
 
 findings: crossings no-bias leads-doubled short-enable idle-pulse enfall
 
@@ -50,3 +50,6 @@ short-enable: all
 
 idle-pulse: all
 	$(OUTSIDE) pulse_idle --corner fast --out build/outside/idle_pulse
+
+burst: all
+	$(OUTSIDE) burst --corner tt,slow_hot,fast --out build/outside/burst
