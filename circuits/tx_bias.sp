@@ -81,7 +81,8 @@ xn_pb pbm VSN VSS VSS sg13_hv_nmos w=1u l=4u  ; a quarter of the sink bias, so t
 xn_pbc pb en pbm VSS sg13_hv_nmos w=1u l=0.45u  ; cuts the leg in sleep
 xp_pb pb pb VCAS VCAS sg13_hv_pmos w=1u l=2u
 xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
-* nine more legs in the settling window, at the same density, so pb slews ten times faster
+* more legs in the settling window, so pb slews about ten times faster; the nmos is trimmed to 8.1 um,
+* because 9 um put pb 10 mV low and the replica 21 mV high at slow_hot in the window
 xp_pbx pbd pb VCAS VCAS sg13_hv_pmos w=9u l=2u
 xp_pbxs pbd ta pb VCAS sg13_hv_pmos w=2u l=0.45u
 xn_pbx pbd VSN pbs VSS sg13_hv_nmos w=8.1u l=4u
@@ -141,7 +142,13 @@ xp_tb tb ta VCAS VCAS sg13_hv_pmos w=1u l=0.45u
 * follower copy, a fifth at the same density, as the pull-ups' reference
 xp_qr vgr pb VCAS VCAS sg13_hv_pmos w=2u l=2u
 xp_fr VSS vp vgr VCAS sg13_hv_pmos w=12u l=0.45u ng=2
-xp_vgrs vgr lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
+* vgr is lifted to vcas by the kick and left floating in sleep, because a hold at vcas in sleep charged the
+* pairs' common source through xn_ca and drew a decaying 10 nA from vcas after every sleep entry at fast
+xn_kta kta kick VSS VSS sg13_hv_nmos w=2u l=0.45u
+xn_ktb ktb kickb VSS VSS sg13_hv_nmos w=2u l=0.45u
+xp_kta kta ktb VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_ktb ktb kta VCAS VCAS sg13_hv_pmos w=1u l=0.45u
+xp_vgrk vgr kta VCAS VCAS sg13_hv_pmos w=2u l=0.45u
 
 * vgc pull-up and pull-down in the settling window
 * each side's diode carries only the rectified difference of its pair's currents, the mirror giving the other
