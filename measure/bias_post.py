@@ -10,6 +10,8 @@ EARLY = 50e-9
 LATE = 150e-9
 SETTLE = 200e-9
 SLEEP = 100e-9
+# the bench supplies' bond inductors ring with the enable edge a few hundred ps before bias_en's half-way point
+GUARD = 1e-9
 
 
 def enable_edges(t, enable):
@@ -43,7 +45,7 @@ def measure():
     settled = dc_gate()
     t, (enable, gate, middle, pin, vcn, vdd, vcas) = read("bias.dat", 7)
     wake, sleep = enable_edges(t, enable)
-    if wake - SLEEP < t[0] or sleep + SLEEP > t[-1]:
+    if wake - GUARD - SLEEP < t[0] or sleep + SLEEP > t[-1]:
         raise ValueError("the record holds less than 100 ns of sleep before the wake-up or after it")
     if sleep - wake < LATE + SETTLE:
         raise ValueError(f"bias_en is high for only {1e9 * (sleep - wake):.6g} ns")
@@ -53,7 +55,7 @@ def measure():
     def error_pct(delay):
         return 100 * abs(float(np.interp(wake + delay, t, gate)) - settled) / settled
 
-    asleep = [(wake - SLEEP, wake), (t[-1] - SLEEP, t[-1])]
+    asleep = [(wake - GUARD - SLEEP, wake - GUARD), (t[-1] - SLEEP, t[-1])]
     return {
         "vgc_v": settled,
         "vgc_50ns_pct": error_pct(EARLY),

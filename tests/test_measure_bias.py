@@ -88,6 +88,18 @@ def test_bias_post_judges_vgc_against_its_dc_value(tmp_path, gate_dc):
     assert figures["vgc_150ns_pct"] == pytest.approx(100 * abs(late - gate_dc) / gate_dc, rel=1e-3)
 
 
+def test_bias_post_leaves_the_enable_edge_out_of_the_sleep_span(tmp_path):
+    t, enable, gate, middle, pin, vcn, vdd, vcas = bias_record()
+    edge = (t > WAKE - 0.5e-9) & (t < WAKE)
+    vcas = np.where(edge, -50e-6, vcas)
+    write_wrdata(tmp_path / "bias.dat", t, enable, gate, middle, pin, vcn, vdd, vcas)
+
+    status, figures = run_post(tmp_path)
+
+    assert status == 0
+    assert figures["icas_off_ua"] == pytest.approx(5e-3, rel=1e-3)
+
+
 def test_bias_post_needs_the_record(tmp_path):
     status, _ = run_post(tmp_path)
     assert status != 0
