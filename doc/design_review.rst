@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
-reading of the plan and the specification added case S1, and a review of the revised plan added R16 to R20. Rows
-D1 to D11 are faults that the design's own runs found later. The table keeps each finding with its failing case,
+reading of the plan and the specification added case S1, a review of the revised plan added R16 to R20, and a review
+of the third revision added R21 to R25 and the faults F1 to F4, which runs beside that review found. Rows D1 to D14
+are faults that the design's own runs found later. The table keeps each finding with its failing case,
 its severity, the fix taken and the test or run that covers it, with the result of that run. Figures marked
 *schematic* or *extracted* say which netlist of tx_pa_core the run simulated. A run named by a make target runs
 outside CI, and its result is given here with its corners.
@@ -235,11 +236,95 @@ outside CI, and its result is given here with its corners.
      - After the boost window the cascode gate follows the replica only through a 2.4 uA source, so it is still
        0.15 V below its DC level 170 ns after EN at tt and takes microseconds to settle. Every bench fires its
        pulses in the first 0.6 us, so the figures are those of the start of a burst.
-     - None yet (listed as vgc_settling).
-     - model bench prints vgc at the trigger (1.48 V at tt, 1.50 V at slow_hot, 1.39 V at fast)
+     - A settling window in tx_bias pulls vgc to a copy of the follower, and a start-up kick and window legs make
+       the replica ready within about 100 ns (note on the cascode gate settling). The pulse, energy and wake-up
+       benches fire after they show vgc, vdrv and vcn at their DC values.
+     - bias row bias_vgc_150ns at 2 % against the DC value (met: 0.32, 0.08, 0.36 and 0.33 % at tt, slow,
+       slow_hot and fast); rows pulse_vgc_settled, energy_vgc_settled and wakeup_reference_settled at 0.5 %
    * - D11
      - low
      - The sequencer bench's decks had no solver options, and the model's fast lag reset stopped ngspice with a time
        step too small when TRIG fell.
      - The decks take the sign-off configuration's solver options.
      - row seq_bench (met); note on the sequencer's bench, reset test and flow
+   * - D12
+     - medium
+     - The clears of the new wake-up timers hung on enb, so at slow the enable inverter fought the timers'
+       resistors and en stalled near 0.6 V for 140 ns.
+     - The clears hang on lag, which falls as soon as bias_en rises.
+     - bias bench at slow (row bias_vgc_150ns met, 0.08 %); note on the cascode gate settling
+   * - D13
+     - medium
+     - With vgr held at VCAS in sleep, the settling window's pairs drew a decaying 12.5 nA from VCAS after every
+       sleep entry at fast, and the bias post's sleep span before the wake-up took in the bench supplies' ring on
+       the enable edge.
+     - The tail switch sits at the pairs' sources, vgr floats in sleep and is lifted by the kick, and the sleep span
+       ends 1 ns before bias_en's edge.
+     - row bias_vcas_off (met: at most 6.6 nA at fast); test of the bias post on an edge spike
+   * - D14
+     - low
+     - A plain operating point with EN high did not converge in the pulse and energy decks with the settling window.
+     - Those decks sweep EN up from sleep and take the sweep's last point, and the posts fail when the sweep ends
+       short of VDD or bias_en is low.
+     - pulse, energy and wake-up benches (DC values printed as vgc_dc_pct, vdrv_dc_pct and vcn_dc_pct); note on the
+       settled bias in the benches
+   * - R21
+     - rejected
+     - Each pulse was taken to leave vgc 21 mV lower at tt, a net charge that only VCAS could return at about
+       4.2 pJ per pulse.
+     - No change. The 21 mV was a sample inside the ring 3 ns after the pulse. vgc was 1.4799 V before the pulse
+       and 1.4795 V 30 ns after it at tt.
+     - ``make burst`` (tt, slow_hot and fast, 30 pulses at 10 MHz from the release): vgc before each pulse in the
+       note on the long burst
+   * - R22
+     - high
+     - The energy bench fired while vgc still crept towards its DC value, so its L1 share belonged to a weaker
+       cascode than the settled macro has, and the middle-node sink was counted twice in the budget.
+     - The energy bench fires 2 us after EN with vgc shown within 0.5 % of its DC value and counts energy at the
+       macro's pins.
+     - row energy at tt (unmet, listed) with row energy_vgc_settled; energy per period in ``make burst``
+   * - R23
+     - high
+     - A window that follows the process cannot give 90 ps at tt and 80 ps at fast, because every window measured
+       has a fast-to-tt ratio of 0.74 to 0.83.
+     - The window is to be set per corner, with a starve component whose current rises less at fast than at tt.
+       Not built yet.
+     - rows width and width_slow_trig (unmet, listed); pending row review_window_per_corner
+   * - R24
+     - medium
+     - The all-corner window candidate had 6.6 and 7.3 ps of sigma at 1.08 V, and 4 of its 60 samples there failed.
+     - The starve device, the bias diode and both weak legs are to grow to about three times their area. Not built
+       yet.
+     - row width_mismatch (unmet, listed); pending row review_starve_area
+   * - R25
+     - medium
+     - The timed pull-up's window and its RC step follow one resistor corner, so a window long enough at tt
+       overshoots at fast, and the bias rows allowed 10 % against a level 3 us later.
+     - vgc's pull-up and pull-down sense vgc against a copy of the replica's follower for the settling window, and
+       the bias rows judge vgc against its DC value.
+     - bias rows at the four corners (bias_vgc_150ns met, at most 0.36 %; bias_vgc_50ns unmet at slow and fast,
+       listed); ``make crossings`` bias bench at the four crossings
+   * - F1
+     - high
+     - The wake-up row compared the first pulse with a pulse 45 ns later, while vgc crept for about 7 us.
+     - The wake-up bench's reference pulse fires 2 us after EN, once the bench shows vgc, vdrv and vcn at their DC
+       values, and the bench prints vgc at both pulses.
+     - rows wakeup and wakeup_reference_settled at every corner
+   * - F2
+     - medium
+     - The energy bench counted the whole reference supply, including the bench mirror's own 10 uA diode leg.
+     - Energy is counted at the VDD and VCAS pins and at the IREF pin at the reference supply's voltage.
+     - row energy at tt, with its parts (l1_pj, vdd_rest_pj, vcas_pj and iref_pj)
+   * - F3
+     - medium
+     - .ci/run installed its Python packages into whatever python3 came first, and a system Python that is
+       externally managed refused them.
+     - .ci/run creates a virtual environment under build/ and puts it first on PATH.
+     - .ci/run on a fresh clone with an empty HOME, with this machine's externally managed Python 3.13 first on
+       PATH (passed)
+   * - F4
+     - medium
+     - The drawn stack is a 330 by 30 um strip, whose gate wiring adds about 0.5 pF to M1's gate and whose buses
+       carry an inductance that the extraction lacks.
+     - The stack is to be folded and the benches are to carry the buses' estimated inductance. Not built yet.
+     - pending row stack_layout_aspect
