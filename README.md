@@ -28,7 +28,9 @@ The pulse is formed in the last two stages. The early step and the inverted late
 through two matched tapers, and a NAND of the two, followed by inverter 6, makes the trapezoid at the switch gate. The
 driver runs on its own supply, vdrv, behind a thick-oxide header with its own MIM decoupling, so L1's current does not
 pull down the driver's supply and the driver does not leak in sleep. The cascode gate comes from a thick-oxide replica
-of M2 through a timed pull-up and a follower, and a 9 uA sink holds the middle node near 0.95 V while awake.
+of M2 through a timed pull-up, a settling window that pulls it up or down to a copy of the replica's follower, and the
+follower itself, and a 9 uA sink holds the middle node near 0.95 V while awake. A start-up kick brings the replica to
+its level within about 100 ns, so the cascode gate is within 0.5 % of its DC value when the trigger is released.
 
 ## Results
 
@@ -66,9 +68,10 @@ plots.
 | pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.38 | 0.38 | 0.38 | 0.37 | extracted | met |
 | Vpp stretch goal (V) | stretch, 2.4 at tt | 2.396 | | | | extracted | missed |
 
-Every pulse in these runs fires within 0.6 us of EN, while the cascode gate is still rising towards its DC level (1.48 V
-at tt when the pulse bench fires, against about 1.65 V), so the figures are those of the first pulses of a burst. That
-item is open in the pending list.
+The pulse, energy and wake-up benches fire their judged pulses 2 us after EN, and each shows the cascode gate (vgc),
+the driver supply (vdrv) and the starve bias (vcn) within 0.5 % of their DC values there, against an operating point of
+the awake macro in the same deck. Energy is counted at the VDD and VCAS pins and at the IREF pin at the reference
+supply's voltage, without the testbench mirror's own diode leg.
 
 Rows of the project's own, from the same runs:
 
@@ -152,9 +155,11 @@ this repository). Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make model` | compiles the Verilog-A model with OpenVAF |
 | `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's bench, reset test and flow, outside a sign-off run |
 | `make datasheet RUN=build/signoff/rieta` | refreshes the datasheet's tables and plots from a sign-off run (needs matplotlib) |
+| `make burst` | a 10 MHz burst of 30 pulses from the release at tt, slow_hot and fast, each pulse's Vpp, stress, vgc and energy (outside CI, about 9 min a corner) |
 | `make findings` | the review cases outside CI: `crossings`, `no-bias`, `leads-doubled`, `short-enable`, `idle-pulse` and `enfall`, each into build/outside (use `make -k`, since a run whose row misses exits non-zero) |
 
-`.ci/run` installs the packages that these need and runs `make test`. Open items are listed in `signoff/pending`, which CI
+`.ci/run` installs the system packages that these need, creates a Python virtual environment under build/ with
+numpy, scipy, pytest and klayout, puts it first on PATH and runs `make test`. Open items are listed in `signoff/pending`, which CI
 prints.
 
 ## Files

@@ -155,17 +155,24 @@ that moment, so a pending trigger gives the earliest pulse.
 | event | time | reference |
 |---|---|---|
 | bias_en high | one gate delay | after EN rises |
-| vgc within 10 % of its level 3 us later | at most 50 ns (bias bench) | after bias_en rises |
+| vgc within 2 % of its DC value | at most 150 ns (bias bench), within 0.5 % by the release | after bias_en rises |
+| vgc within 0.5 % of its DC value | about 1.5 us | after bias_en rises |
 | trig_en and RDY high | fifth rising CLK edge, 4 to 5 periods (100 to 125 ns at 40 MHz) | after EN rises |
 | first pulse from a pending TRIG | shaper and driver delay | after trig_en rises |
 | pulse within 10 % of its settled Vpp | at most 200 ns, see the wakeup row | after EN rises |
 
 The wake-up time scales with the CLK period. Only 40 MHz was simulated.
 
-The cascode gate is charged by a timed pull-up at wake-up and then follows its replica through a 2.4 uA source, so it
-keeps rising for several microseconds. When the first pulse fires, 170 ns after EN, it is at 1.48 V at tt against
-about 1.65 V at its DC level. Every figure above is taken within 0.6 us of EN, so it describes the first pulses of a
-burst. The figures of a long burst, with the gate settled, were not simulated and are listed as open.
+The cascode gate is charged at wake-up by a timed pull-up and, for about 0.6 us at tt, by a pull-up and a pull-down
+that compare it with a copy of the replica's follower. A start-up kick and extra legs in that window bring the replica
+to its level within about 100 ns. vgc is within 0.5 % of its DC value at the release at every corner, strays by up
+to about 0.9 % while the window is open (slow_hot), and stays within 0.5 % from about 1.5 us after EN (bias deck runs
+recorded in the note on the cascode gate settling). At fast it overshoots to about 1.61 V some 30 to 50 ns after
+bias_en, before any trigger can be released. The pulse, energy and wake-up benches fire their judged pulses 2 us after
+EN, and the wake-up row compares the first pulse with that settled one.
+
+Energy per pulse is counted at the macro's pins: the VDD and VCAS pins at their own voltages and the current into IREF
+at the reference supply's voltage. The testbench mirror's own diode leg is not counted.
 
 ## Power-down
 

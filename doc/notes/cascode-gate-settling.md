@@ -25,6 +25,32 @@ From `signoff sim signoff/rieta.toml bias --corner C --samples 0` with the tx_bi
 
 At fast vgc overshoots to about 1.61 V some 30 to 50 ns after bias_en, because vgr starts above its level while the replica settles from above, and it is back within 2% by 100 ns. No trigger can be released then. The 50 ns row is listed as unmet.
 
+After the release vgc strays a little while the window is open, because the replica's window legs do not copy its
+density exactly, and it drifts back through the follower once the window has closed. From the scratch copies of the
+bias deck on the same tx_bias (EN at 100 ns, 1.5 us run):
+
+| time after bias_en | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 500 ns, window open (%) | +0.01 | -0.28 | +0.86 | -0.05 |
+| 1000 ns, window closed (%) | -0.23 | -0.23 | +0.57 | -0.15 |
+
+The pulse, energy and wake-up benches fire 2 us after EN and print the distance there (rows at 0.5 %).
+
+## Crossings
+
+`signoff sim benches/outside.toml bias --corner ff_low,ff_cold,ss_passive_fast,ff_passive_slow --samples 0` (the bias
+bench of `make crossings`):
+
+| figure | ff_low | ff_cold | ss_passive_fast | ff_passive_slow |
+|---|---|---|---|---|
+| vgc 50 ns after bias_en, off DC (%) | 12.02 | 6.25 | 10.63 | 15.67 |
+| vgc 150 ns after bias_en, off DC (%) | 0.33 | 0.44 | 2.82 | 0.07 |
+| middle node at rest (V) | 0.905 | 0.974 | 0.930 | 0.917 |
+| tx_bias current from VCAS asleep (nA) | 6.6 | 1.4 | 1.9 | 6.6 |
+
+At ss with bcs passives the 150 ns figure misses the 2 % of the bias row. The rppd timing of the kick and of the
+settling window is at its shortest there while the replica is at its slowest. The case is listed as open.
+
 ## Attempts
 
 Each attempt below was run as a copy of the bias deck with the working tx_bias, at the corners named (scratch runs, not kept). The figures are vgc's distance from its DC value 150 ns after bias_en.
