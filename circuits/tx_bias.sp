@@ -11,7 +11,7 @@ xn_enb enb en VSS VSS sg13_hv_nmos w=1u l=0.45u
 xp_enb enb en VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 * start-up kick
-* vcn, vcp and vsn start from their rails and would slew for hundreds of ns on their microampere legs. a kick of a
+* vcp and vsn start from their rails and would slew for hundreds of ns on their microampere legs. a kick of a
 * few ns drives both past their operating points, and their own diodes bring them back within tens of ns.
 xr_kd en kd VSS rppd w=0.5u l=80u b=0  ; about 5 ns
 xc_kd kd VSS cap_cmim w=10u l=10u
@@ -26,7 +26,6 @@ xn_kick kick kickb VSS VSS sg13_hv_nmos w=2u l=0.45u
 xp_kick kick kickb VDD VDD sg13_hv_pmos w=4u l=0.45u
 xn_kvcp VCP kick VSS VSS sg13_hv_nmos w=2u l=0.45u
 xp_kvsn VSN kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
-xp_kvcn VCN kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
 xp_krm rmid kickb VDD VDD sg13_hv_pmos w=2u l=0.45u
 
 * reference cut and vdd-scaled component

@@ -75,4 +75,6 @@ The first row's slow figure is the enable stall described below. The one-sided v
 - Precharging rmid to VDD in sleep, with a switch at the bottom of the stack, and precharging vp from VDD both broke the transient's operating point at slow ('timestep too small' at vdd_bond). A kick of rmid at wake-up serves instead.
 - With vgr held at VCAS in sleep, the pairs' common source charged through the pair and the tail resistor after every window, and tx_bias drew a decaying 12.5 nA from VCAS at fast 300 ns after sleep entry. The tail switch was moved to the pairs' sources and vgr is left floating in sleep.
 - The bias post's span before the wake-up ended at bias_en's half-way point, and the bench supplies' bond inductors ring with the enable edge a few hundred ps before it. That ring read as 12.5 nA of sleep current at fast, against 4.7 nA before it. The span now ends 1 ns before the edge.
+- A kick of vcn as well (544543b) lifted vgc at the first pulse of the macro's burst from 1.588 to 1.616 V at tt, but the pulse and wake-up decks' sweep of EN then stopped at slow with 'timestep too small' at EN 0.56 V, so it was taken out again.
+- Window nodes left floating between two off devices stopped the transient's operating point in four mismatch samples of the shaper bench at -40 C and in the planted L1 fault's pulse run at slow. They are held in sleep now.
 - A plain operating point with EN high did not converge in the pulse and energy decks, so those decks sweep EN up from sleep and take the sweep's last point (note on the settled bias in the benches).
