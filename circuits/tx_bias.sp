@@ -84,10 +84,6 @@ xp_pbs pb lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 * more legs in the settling window, so pb slews about ten times faster; the nmos is trimmed to 8.1 um,
 * because 9 um put pb 10 mV low and the replica 21 mV high at slow_hot in the window
 xp_pbx pbd pb VCAS VCAS sg13_hv_pmos w=9u l=2u
-* window nodes between two off devices are held in sleep, because left floating they stopped the transient's
-* operating point in some mismatch samples at -40 c
-xp_pbdh pbd lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
-xn_pbsh pbs lc VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xp_pbxs pbd ta pb VCAS sg13_hv_pmos w=2u l=0.45u
 xn_pbx pbd VSN pbs VSS sg13_hv_nmos w=8.1u l=4u
 xn_pbxs pbs tb VSS VSS sg13_hv_nmos w=2u l=0.45u
@@ -108,11 +104,9 @@ xp_vps vp lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 * stack helper in the settling window, nine times the stack at nine times its current
 xp_rx rxs pb VCAS VCAS sg13_hv_pmos w=9u l=2u
 xp_rxs rmid ta rxs VCAS sg13_hv_pmos w=2u l=0.45u
-xp_rxh rxs lb VCAS VCAS sg13_hv_pmos w=0.5u l=0.45u
 xn_rm1x rmid rmid rm2x VSS sg13_hv_nmos w=9u l=1u
 xn_rm2x rm2x rm2x rmxs VSS sg13_lv_nmos w=6.3u l=2u
 xn_rmxs rmxs tb VSS VSS sg13_hv_nmos w=4u l=0.45u
-xn_rmxh rmxs lc VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * follower onto vgc
 xp_q VGC pb VCAS VCAS sg13_hv_pmos w=10u l=2u  ; 2.4 uA, ten times the replica
@@ -164,7 +158,6 @@ xn_ca ca vgr ct VSS sg13_hv_nmos w=4u l=0.5u  ; small gates, since vgr has only 
 xn_cb cb VGC ct VSS sg13_hv_nmos w=4u l=0.5u
 * the switch sits at the pair's sources, so the resistor's capacitance is not charged through the pair in sleep
 xn_cs ct tb cts VSS sg13_hv_nmos w=4u l=0.45u
-xn_cth ct lc VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xr_ct cts VSS VSS rppd w=1u l=200u b=0  ; about 15 uA while the window is open
 xp_db cb cb VCAS VCAS sg13_hv_pmos w=2u l=0.45u
 xp_mb ca cb VCAS VCAS sg13_hv_pmos w=2.2u l=0.45u
@@ -180,7 +173,6 @@ xp_lu4 VGC ca VCAS VCAS sg13_hv_pmos w=50u l=0.45u ng=10
 xn_ca2 ca2 vgr ct2 VSS sg13_hv_nmos w=4u l=0.5u
 xn_cb2 cb2 VGC ct2 VSS sg13_hv_nmos w=4u l=0.5u
 xn_cs2 ct2 tb cts2 VSS sg13_hv_nmos w=4u l=0.45u
-xn_ct2h ct2 lc VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xr_ct2 cts2 VSS VSS rppd w=1u l=200u b=0
 xp_da2 ca2 ca2 VCAS VCAS sg13_hv_pmos w=4u l=0.45u
 xp_ma2 cb2 ca2 VCAS VCAS sg13_hv_pmos w=4.4u l=0.45u
