@@ -239,8 +239,9 @@ outside CI, and its result is given here with its corners.
      - A settling window in tx_bias pulls vgc to a copy of the follower, and a start-up kick and window legs make
        the replica ready within about 100 ns (note on the cascode gate settling). The pulse, energy and wake-up
        benches fire after they show vgc, vdrv and vcn at their DC values.
-     - bias row bias_vgc_150ns at 2 % against the DC value (met: 0.32, 0.08, 0.36 and 0.33 % at tt, slow,
-       slow_hot and fast); rows pulse_vgc_settled, energy_vgc_settled and wakeup_reference_settled at 0.5 %
+     - bias row bias_vgc_150ns at 2 % against the DC value at every corner; rows pulse_vgc_settled,
+       energy_vgc_settled and wakeup_reference_settled at 0.5 %; ``make burst``, which still finds vgc 2.4 to 3.7 %
+       low at the first pulse after the release in the whole macro (listed as macro_vgc_at_release)
    * - D11
      - low
      - The sequencer bench's decks had no solver options, and the model's fast lag reset stopped ngspice with a time
@@ -252,15 +253,15 @@ outside CI, and its result is given here with its corners.
      - The clears of the new wake-up timers hung on enb, so at slow the enable inverter fought the timers'
        resistors and en stalled near 0.6 V for 140 ns.
      - The clears hang on lag, which falls as soon as bias_en rises.
-     - bias bench at slow (row bias_vgc_150ns met, 0.08 %); note on the cascode gate settling
+     - bias bench at slow (row bias_vgc_150ns); note on the cascode gate settling
    * - D13
      - medium
      - With vgr held at VCAS in sleep, the settling window's pairs drew a decaying 12.5 nA from VCAS after every
        sleep entry at fast, and the bias post's sleep span before the wake-up took in the bench supplies' ring on
        the enable edge.
-     - The tail switch sits at the pairs' sources, vgr floats in sleep and is lifted by the kick, and the sleep span
-       ends 1 ns before bias_en's edge.
-     - row bias_vcas_off (met: at most 6.6 nA at fast); test of the bias post on an edge spike
+     - The tail switch sits at the pairs' sources, vgr is held at VSS in sleep and lifted by the kick, and the sleep
+       span ends 1 ns before bias_en's edge.
+     - row bias_vcas_off at every corner; test of the bias post on an edge spike
    * - D14
      - low
      - A plain operating point with EN high did not converge in the pulse and energy decks with the settling window.
@@ -302,8 +303,8 @@ outside CI, and its result is given here with its corners.
        overshoots at fast, and the bias rows allowed 10 % against a level 3 us later.
      - vgc's pull-up and pull-down sense vgc against a copy of the replica's follower for the settling window, and
        the bias rows judge vgc against its DC value.
-     - bias rows at the four corners (bias_vgc_150ns met, at most 0.36 %; bias_vgc_50ns unmet at slow and fast,
-       listed); ``make crossings`` bias bench at the four crossings
+     - bias rows at the four corners (bias_vgc_50ns unmet at slow and fast, listed); ``make crossings`` bias bench
+       at the four crossings (150 ns figure 2.82 % at ss with bcs passives, listed)
    * - F1
      - high
      - The wake-up row compared the first pulse with a pulse 45 ns later, while vgc crept for about 7 us.
@@ -321,7 +322,7 @@ outside CI, and its result is given here with its corners.
        externally managed refused them.
      - .ci/run creates a virtual environment under build/ and puts it first on PATH.
      - .ci/run on a fresh clone with an empty HOME, with this machine's externally managed Python 3.13 first on
-       PATH (passed)
+       PATH (the venv was made and the measurement tests passed; the run's verdict is in the README)
    * - F4
      - medium
      - The drawn stack is a 330 by 30 um strip, whose gate wiring adds about 0.5 pF to M1's gate and whose buses

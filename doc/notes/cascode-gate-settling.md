@@ -8,7 +8,8 @@ The reference itself was the slow part. The replica runs at the middle-node sink
 
 - A kick of about 5 ns at wake-up pulls vcp down and vsn and rmid up, past their operating points. Each is a diode node, so it returns within tens of ns from the far side.
 - In the window, the pb leg gets about eight more legs (the nmos trimmed to 8.1 um against the pmos's 9 um) and the stack at rmid a nine-times copy with nine times the replica's current. The densities stay those of the replica, so the levels do not move when the window closes.
-- vgr is lifted to VCAS by the kick and falls to its level through the follower copy, which sinks strongly.
+- vgr is held at VSS in sleep, lifted to VCAS by the kick and falls to its level through the follower copy, which
+  sinks strongly.
 
 ## Figures
 
@@ -76,5 +77,5 @@ The first row's slow figure is the enable stall described below. The one-sided v
 - With vgr held at VCAS in sleep, the pairs' common source charged through the pair and the tail resistor after every window, and tx_bias drew a decaying 12.5 nA from VCAS at fast 300 ns after sleep entry. The tail switch was moved to the pairs' sources and vgr is left floating in sleep.
 - The bias post's span before the wake-up ended at bias_en's half-way point, and the bench supplies' bond inductors ring with the enable edge a few hundred ps before it. That ring read as 12.5 nA of sleep current at fast, against 4.7 nA before it. The span now ends 1 ns before the edge.
 - A kick of vcn as well (544543b) lifted vgc at the first pulse of the macro's burst from 1.588 to 1.616 V at tt, but the pulse and wake-up decks' sweep of EN then stopped at slow with 'timestep too small' at EN 0.56 V, so it was taken out again.
-- Window nodes left floating between two off devices stopped the transient's operating point in four mismatch samples of the shaper bench at -40 C and in the planted L1 fault's pulse run at slow. They are held in sleep now.
+- With vgr floating in sleep, the transient's operating point stopped in four mismatch samples of the shaper bench at -40 C and in the planted L1 fault's pulse run at slow. Holding vgr and six other window nodes in sleep then stopped the shaper bench's own operating point at slow, so only vgr is held (at VSS) and the kick lifts it at wake-up. Each case was rerun as a copy of the failing deck, cut to its first 30 ns.
 - A plain operating point with EN high did not converge in the pulse and energy decks, so those decks sweep EN up from sleep and take the sweep's last point (note on the settled bias in the benches).

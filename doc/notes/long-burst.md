@@ -1,6 +1,6 @@
 # Long burst
 
-The sign-off benches fire their pulses within 0.6 us of EN, while the cascode gate (vgc) is still rising. The burst bench (benches/burst.sp, run by `make burst` outside CI) shows what a longer burst does to the pulse, the stress on the switch stack and the energy per pulse. It wakes the macro with EN at 2 ns, as the other benches do, and fires 30 TRIG edges at 10 MHz from the trigger release, so the burst lasts 3 us.
+The sign-off benches once fired their pulses within 0.6 us of EN, while the cascode gate (vgc) was still rising, and now fire them 2 us after EN. The burst bench (benches/burst.sp, run by `make burst` outside CI) shows what a longer burst does to the pulse, the stress on the switch stack and the energy per pulse. It wakes the macro with EN at 2 ns, as the other benches do, and fires 30 TRIG edges at 10 MHz from the trigger release, so the burst lasts 3 us.
 
 RDY rises on the fifth CLK edge after EN, at 125.7 ns at tt, 126.1 ns at slow_hot and 125.5 ns at fast, and the first TRIG edge reaches the pin at 130.1 ns. The clock source stops after six periods, at 150 ns, so the time step between pulses is not held down by clock edges. RDY stays above 0.96 of VDD from the first trigger to the end of every run below, so the release holds without the clock. The transient step is limited to 0.5 ns. Around each pulse ngspice takes steps of about 3 ps, and a parabola through the samples at each extreme changes Vpp by less than 0.1% (pulses 01 and 30 of the tt run on the landed design).
 
@@ -19,7 +19,7 @@ The post (measure/burst_post.py) prints these figures for every pulse KK, from 0
 | vpp_off_count | | pulses whose Vpp is more than 2% from vpp_settled_v |
 | stress_over_first_count | | pulses after the first whose M1 or M2 peak exceeds that of pulse 01 |
 
-A period runs from one TRIG edge at the pin to the next, and the last one lasts 100 ns. The energy is the integral of vdd_pin times the VDD current, vcas_pin times the VCAS current and vref_src times the current into IREF. The bench mirror's diode leg and the bond resistors are not counted. The energy bench counts at the sources and includes both (the diode leg alone takes 1.2 pJ per period at tt), so its figure is higher than the burst's for the same pulses.
+A period runs from one TRIG edge at the pin to the next, and the last one lasts 100 ns. The energy is the integral of vdd_pin times the VDD current, vcas_pin times the VCAS current and vref_src times the current into IREF. The bench mirror's diode leg and the bond resistors are not counted. The energy bench counted at the sources until it was moved to the macro's pins, and then included both (the diode leg alone takes 1.2 pJ per period at tt).
 
 The post fails, and prints no figure, when a pulse's Vpp stays below the corner's VDD (the floor of the row on Vpp over VDD), when fewer than 30 TRIG edges are found or they are not 100 ns apart within 1%, when RDY is below VDD/2 at any time from the first trigger on, when the record ends before the last period does, or when a period takes no energy from the pins.
 
@@ -96,6 +96,36 @@ Findings after the merge:
 - M1's peak in every pulse after the first exceeds that of pulse 01 at every corner, by up to 52 mV at tt (1.1150 V at pulse 04), 66 mV at slow_hot and 32 mV at fast. The middle node rises with vgc and rests at up to 1.010 V at tt (pulse 04), against the 1.05 V limit of the bias row on the middle node at rest. The highest M1 peak, 1.115 V at tt, is below the 1.32 V limit. M2's peak exceeds pulse 01's only at fast, by 0.2 mV (pulse 29).
 - The settling window draws 45 to 130 uA from VCAS while it is open, which adds about 21 pJ to period 01 at tt. The energy bench's four periods (260 to 660 ns) overlap the window, which stays open until 478 ns at tt.
 - After the window has closed, the energy per period at the pins is 40.95 pJ at tt (pulse 30), against 39.46 pJ on the landed design. The VDD share rose from 37.72 to 39.14 pJ with vgc at 1.651 V against 1.536 V, while the current between pulses changed by less than 0.3 uA.
+
+### Later tx_bias revisions
+
+The settling window was reworked after 5945317 (note on the cascode gate settling), and the burst was run again on
+two later revisions with `make burst` (`signoff sim benches/outside.toml burst --corner tt,slow_hot,fast --out
+build/outside/burst`, or the corners named), extracted core, one thread per run, side by side with other runs.
+
+| commit, corner | Vpp 01 (V) | lowest Vpp (V) | settled Vpp (V) | >2 % off | M1 peak 01, highest later (V) | M2 peak 01, highest later (V) | stress above 01 | vgc before 01 and 30 (V) | energy 01 and 30 (pJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| 8a7276a, tt | 2.452 | 2.442 (03) | 2.445 | 0 | 1.0635, 1.1103 (02) | 1.6177, 1.5751 (04) | 29 | 1.588, 1.649 | 62.62, 40.95 |
+| 8a7276a, slow_hot | 1.847 | 1.847 (01) | 1.860 | 0 | 1.0697, 1.0935 (06) | 1.2471, 1.2278 (02) | 28 | 1.592, 1.646 | 46.54, 31.82 |
+| 8a7276a, fast | 2.256 | 2.256 (01) | 2.297 | 0 | 0.9908, 1.0212 (02) | 1.6897, 1.6881 (13) | 29 | 1.391, 1.425 | 62.56, 44.66 |
+| 544543b, tt | 2.446 | 2.444 (29) | 2.445 | 0 | 1.0814, 1.1093 (02) | 1.5996, 1.5753 (10) | 29 | 1.616, 1.649 | 57.66, 40.95 |
+| 544543b, fast | 2.284 | 2.284 (01) | 2.297 | 0 | 1.0115, 1.0212 (02) | 1.6849, 1.6880 (12) | 29 | 1.417, 1.424 | 56.13, 44.65 |
+
+544543b kicks vcn at wake-up as well, which 7d633fe takes out again. slow_hot was not run on 544543b.
+
+Findings on these revisions:
+
+- Every pulse is within 2 % of the burst's settled Vpp at every corner run.
+- vgc before the first pulse, which comes about 128 ns after EN, is 3.7 % below its level at pulse 30 at tt, 3.3 % at
+  slow_hot and 2.4 % at fast on 8a7276a, and 2.0 % and 0.5 % at tt and fast with the vcn kick. The bias bench, which
+  has the same blocks, gives at most 0.5 % at that time. In the macro the IREF pin falls to vcn's sleep level at
+  wake-up, vcn takes about 60 ns to come up on the reference current, and vcp, vsn, pb and the replica sag between 40
+  and 120 ns after EN (scratch copy of the pulse deck at tt saving those nodes). This is listed as open.
+- M1's peak exceeds the first pulse's in every later pulse at every corner, by up to 47 mV at tt (1.110 V), because
+  the middle node rises with vgc. It stays under the 1.2 V design margin and the 1.32 V limit.
+- M2's peak exceeds the first pulse's only at fast on 544543b, by 3.1 mV (1.688 V at pulse 12), far under 3.0 V.
+- Period 01 takes 56 to 63 pJ, because the settling window draws from VCAS while it is open. After it has closed the
+  energy per period is 40.95 pJ at tt.
 
 ## Pulse by pulse
 
