@@ -110,8 +110,11 @@ build/outside/burst`, or the corners named), extracted core, one thread per run,
 | 8a7276a, fast | 2.256 | 2.256 (01) | 2.297 | 0 | 0.9908, 1.0212 (02) | 1.6897, 1.6881 (13) | 29 | 1.391, 1.425 | 62.56, 44.66 |
 | 544543b, tt | 2.446 | 2.444 (29) | 2.445 | 0 | 1.0814, 1.1093 (02) | 1.5996, 1.5753 (10) | 29 | 1.616, 1.649 | 57.66, 40.95 |
 | 544543b, fast | 2.284 | 2.284 (01) | 2.297 | 0 | 1.0115, 1.0212 (02) | 1.6849, 1.6880 (12) | 29 | 1.417, 1.424 | 56.13, 44.65 |
+| 7d633fe, tt | 2.452 | 2.444 (04) | 2.445 | 0 | 1.0635, 1.1104 (02) | 1.6183, 1.5748 (03) | 29 | 1.588, 1.649 | 62.69, 40.95 |
 
-544543b kicks vcn at wake-up as well, which 7d633fe takes out again. slow_hot was not run on 544543b.
+544543b kicks vcn at wake-up as well, which 7d633fe takes out again. slow_hot was not run on 544543b, and only tt on
+7d633fe. The design that was signed off next differs from 7d633fe only in six window nodes that are no longer held in
+sleep, which does not touch the awake circuit; the burst was not run on it.
 
 Findings on these revisions:
 
