@@ -34,8 +34,8 @@ its level within about 100 ns, so the cascode gate is within 0.5 % of its DC val
 
 ## Results
 
-Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` on the commit that adds this table
-(2026-12-23). tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
+Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` in `.ci/run` on a fresh clone of
+commit 4b25869 (2026-12-23); the later commits change only documents and signoff/pending's wording. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
 by layout/pa_core.py and every transistor bench simulates its Magic extraction, with Magic's coupling capacitors and
 its fingers joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside
 the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
@@ -48,25 +48,25 @@ plots.
 
 | figure | limit | tt | slow | slow_hot | fast | from | state |
 |---|---|---|---|---|---|---|---|
-| Vpp into 50 ohm (V) | at least 1.6 | 2.40 | 2.20 | 1.77 | 2.25 | extracted | met |
-| Vpp over VDD | at least 1.0 | 2.00 | 2.04 | 1.64 | 1.71 | extracted | met |
-| energy in 3.1 to 10.6 GHz (%) | at least 70 | 94.9 | 93.7 | 93.3 | 96.8 | extracted | met |
-| PSD at 1 MHz PRF, highest line in band (dBm/MHz) | at most -41.3 | -59.7 | -60.7 | -61.7 | -59.9 | model | met |
-| model Vpp against the transistors (%) | at most 10 | 3.4 | 0.1 | 8.6 | 9.0 | model | met |
-| supply energy per pulse at 10 MHz (pJ) | at most 40 | 40.56 | | | | extracted | open |
-| wake-up, EN to a settled pulse (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | extracted | met |
+| Vpp into 50 ohm (V) | at least 1.6 | 2.45 | 2.18 | 1.86 | 2.30 | extracted | met |
+| Vpp over VDD | at least 1.0 | 2.04 | 2.02 | 1.72 | 1.74 | extracted | met |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 93.7 | 92.8 | 92.6 | 96.6 | extracted | met |
+| PSD at 1 MHz PRF, highest line in band (dBm/MHz) | at most -41.3 | -59.2 | -60.5 | -61.4 | -59.7 | model | met |
+| model Vpp against the transistors (%) | at most 10 | 0.8 | 0.1 | 3.6 | 7.3 | model | met |
+| supply energy per pulse at 10 MHz, at the pins (pJ) | at most 40 | 40.95 |  |  |  | extracted | open |
+| wake-up, EN to a pulse within 10 % of the settled one (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | extracted | met |
 | sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | extracted | met |
-| M1 drain-source peak (V) | at most 1.32 | 1.007 | 1.008 | 1.040 | 0.989 | extracted | met |
-| M2 drain-source peak (V) | at most 3.3 | 1.67 | 1.44 | 1.28 | 1.69 | extracted | met |
-| switch gate width at VDD/2 (ps) | 75 to 105 | 104.9 | 131.4 | 132.3 | 77.8 | extracted | open at slow and slow_hot |
-| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 85.3 to 124.7, 2 without a width | | | | extracted | open |
+| M1 drain-source peak (V) | at most 1.32 | 1.105 | 1.045 | 1.086 | 1.045 | extracted | met |
+| M2 drain-source peak (V) | at most 3.3 | 1.57 | 1.35 | 1.21 | 1.69 | extracted | met |
+| switch gate width at VDD/2 (ps) | 75 to 105 | 105.0 | 131.4 | 132.3 | 77.9 | extracted | open at slow and slow_hot |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 5 of 120 runs without a value (operating point failed at -40 C) | | | | extracted | open |
 | sequencer bench failures | 0 | 0 | | | | RTL and model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL and netlist | met |
 | sequencer setup slack, slow, 5 % derate (ns) | at least 0 | 4.288 | | | | routed | met |
 | sequencer hold slack, fast, 5 % derate (ns) | at least 0 | 0.101 | | | | routed | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | routed | met |
-| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.38 | 0.38 | 0.38 | 0.37 | extracted | met |
-| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.396 | | | | extracted | missed |
+| pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.40 | 0.40 | 0.40 | 0.38 | extracted | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.445 | | | | extracted | met |
 
 The pulse, energy and wake-up benches fire their judged pulses 2 us after EN, and each shows the cascode gate (vgc),
 the driver supply (vdrv) and the starve bias (vcn) within 0.5 % of their DC values there, against an operating point of
@@ -77,16 +77,22 @@ Rows of the project's own, from the same runs:
 
 | figure | limit | tt | slow | slow_hot | fast | state |
 |---|---|---|---|---|---|---|
-| width with 5 ns TRIG edges (ps) | 75 to 105 | 105.0 | 131.6 | 132.3 | 77.6 | open at slow and slow_hot |
+| width with 5 ns TRIG edges (ps) | 75 to 105 | 104.9 | 131.6 | 132.3 | 77.8 | open at slow and slow_hot |
 | gate excursion after TRIG falls, over VDD | at most 0.25 | 0.00001 | 0.00000 | 0.00001 | 0.00004 | met |
 | the same with 5 ns TRIG edges | at most 0.25 | 0.0011 | 0.0015 | 0.0011 | 0.0018 | met |
-| vgc 50 ns after bias_en, from its level 3 us later (%) | at most 10 | 3.6 | 5.2 | 3.7 | 1.4 | met |
-| vgc 150 ns after bias_en (%) | at most 10 | 3.6 | 2.1 | 3.5 | 1.7 | met |
-| middle node at rest (V) | at most 1.05 | 0.91 | 0.86 | 0.92 | 0.91 | met |
-| tx_bias current from VDD awake (uA) | at most 12 | 5.9 | 5.1 | 4.7 | 7.0 | met |
-| tx_bias current from VCAS awake (uA) | at most 5 | 3.0 | 1.7 | 3.1 | 3.8 | met |
-| optimum load of the stack (ohm) | 2 to 60 | 5.77 | 14.88 | 18.24 | | met |
-| Bode-Fano fractional bandwidth with C1 | at least 1.095 | 5.16 | 1.99 | 1.63 | | met |
+| vgc 50 ns after bias_en, from its DC value (%) | at most 10 | 0.2 | 14.7 | 8.7 | 12.5 | open at slow and fast |
+| vgc 150 ns after bias_en, from its DC value (%) | at most 2 | 0.32 | 0.08 | 0.37 | 0.33 | met |
+| vgc at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.133 | 0.165 | 0.277 | 0.072 | met |
+| vdrv at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
+| vcn at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.0000 | 0.0018 | 0.0007 | 0.0000 | met |
+| vgc at the energy bench's triggers, from its DC value (%) | at most 0.5 | 0.124 |  |  |  | met |
+| vgc at the wake-up bench's reference pulse, from its DC value (%) | at most 0.5 | 0.133 | 0.217 | 0.204 | 0.072 | met |
+| middle node at rest (V) | at most 1.05 | 1.00 | 0.93 | 0.99 | 0.92 | met |
+| tx_bias current from VDD awake (uA) | at most 12 | 6.0 | 5.2 | 4.8 | 7.0 | met |
+| tx_bias current from VCAS awake (uA) | at most 5 | 3.4 | 0.4 | 2.5 | 4.4 | met |
+| tx_bias current from VCAS asleep (nA) | at most 10 | 0.2 | 0.4 | 1.3 | 4.8 | met |
+| optimum load of the stack (ohm) | 2 to 60 | 5.77 | 14.88 | 18.24 |  | met |
+| Bode-Fano fractional bandwidth with C1 | at least 1.095 | 5.16 | 1.99 | 1.63 |  | met |
 | switch gate rise, drawn core alone (ps) | at most 75 | 46.7 | 65.1 | 66.8 | 36.6 | met |
 | switch gate fall, drawn core alone (ps) | at most 75 | 48.2 | 66.6 | 64.0 | 49.0 | met |
 
@@ -101,16 +107,13 @@ Planted faults, each a patch that signoff applies to a copy:
 | fault | slip | caught by | result in the sign-off run |
 |---|---|---|---|
 | late_taper_stage_narrow | stage 2 of the late taper at a tenth of its size | row width | cannot be judged while the width row fails without it (listed); 469 ps at tt by hand |
-| l1_decimal_slip | L1 entered ten times too large | row vpp | caught; the model bench then gave 1.10 V against 2.48 V, and the transistors 0.98 V, at tt |
-| late_path_inverter_missing | one plain inverter of the late path left out, so both steps share a polarity | row fall_quiet | caught; the gate follows TRIG (0.89 of VDD after the fall at tt) |
+| l1_decimal_slip | L1 entered ten times too large | row vpp | caught |
+| late_path_inverter_missing | one plain inverter of the late path left out, so both steps share a polarity | row fall_quiet | caught |
 | seq_count_one_short | the wake-up count compared one short | row seq_bench | caught |
 | gate_via_missing (pa_core) | a via missing on the switch gate riser | LVS | caught |
 
-`signoff run signoff/rieta.toml --release` was tried once, on the circuits, benches and configuration of the run
-above, and took 14 min of wall time. It ended in SIGNOFF FAIL, as a release must while items are open: the spec check
-failed on energy, width, width_mismatch and width_slow_trig (27 of 31 items passed, with the same figures as above),
-and the fault check failed on late_taper_stage_narrow, which cannot be judged while the width row fails. No release is
-cut.
+`signoff run signoff/rieta.toml --release` was last tried on 8486055 and ended in SIGNOFF FAIL, as a release must while
+items are open. It was not run on this design, and no release is cut.
 
 ![tx_pa_core drawn](doc/figures/pa_core_layout.png)
 
@@ -124,22 +127,22 @@ the time from its deck being written to its last file being written (fault runs 
 
 | bench | runs | CPU (min) |
 |---|---|---|
-| pulse | 4 | 8.0 |
-| shaper (4 corners and 120 mismatch samples) | 124 | 23.8 |
-| trig_edge | 4 | 1.1 |
-| energy | 1 | 8.2 |
-| wakeup | 4 | 11.1 |
-| sleep | 4 | 4.7 |
-| bias | 4 | 5.1 |
-| model | 4 | 8.7 |
-| sweep | 3 | 0.9 |
-| fano | 3 | 1.0 |
+| pulse | 4 | 6.8 |
+| shaper (4 corners and 120 mismatch samples) | 124 | 27.3 |
+| trig_edge | 4 | 1.4 |
+| energy | 1 | 2.8 |
+| wakeup | 4 | 7.6 |
+| sleep | 4 | 4.8 |
+| bias | 4 | 6.8 |
+| model | 4 | 7.6 |
+| sweep | 3 | 0.8 |
+| fano | 3 | 0.8 |
 | seq_bench, seq_reset | 2 | 0.1 |
-| seq_flow (two cores) | 1 | 0.9 of wall time |
+| seq_flow (two cores) | 1 | 0.8 of wall time |
 
-The faults took 254 s of wall time in the same run. The last run of `.ci/run` on a fresh clone with an empty HOME took
-931 s of wall time on 8 cores (2026-12-23, exit 0, 253 tests passed, SIGNOFF PASS for pa_core and SIGNOFF OPEN for
-rieta), and its figures equal the tables above.
+The faults took 244 s of wall time in the same run. That run of `.ci/run`, on a fresh clone with an empty HOME and this
+machine's externally managed Python 3.13 first on PATH, took 967 s of wall time on 8 cores (2026-12-23, exit 0, 307
+tests passed, SIGNOFF PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables above.
 
 ## Running
 

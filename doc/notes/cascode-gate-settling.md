@@ -13,16 +13,16 @@ The reference itself was the slow part. The replica runs at the middle-node sink
 
 ## Figures
 
-From `signoff sim signoff/rieta.toml bias --corner C --samples 0` with the tx_bias of c527f8e, the records read by the bias post of 8a7276a (vgc against its DC value from the bench's operating point with bias_en high):
+From the sign-off run in `.ci/run` on a fresh clone of 4b25869 (bias bench; vgc against its DC value from the bench's
+operating point with bias_en high):
 
 | figure | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
-| vgc DC value (V) | 1.6499 | 1.7074 | 1.6435 | 1.4250 |
-| vgc 50 ns after bias_en, off DC (%) | 0.28 | 14.33 | 8.65 | 12.60 |
-| vgc 150 ns after bias_en, off DC (%) | 0.32 | 0.08 | 0.36 | 0.33 |
-| middle node at rest (V) | 1.001 | 0.931 | 0.989 | 0.921 |
-| tx_bias current from VCAS awake (uA) | 3.40 | 0.37 | 2.48 | 4.39 |
-| tx_bias current from VCAS asleep (nA) | 1.9 | 2.0 | 4.1 | 6.6 |
+| vgc 50 ns after bias_en, off DC (%) | 0.2 | 14.7 | 8.7 | 12.5 |
+| vgc 150 ns after bias_en, off DC (%) | 0.32 | 0.08 | 0.37 | 0.33 |
+| middle node at rest (V) | 1.00 | 0.93 | 0.99 | 0.92 |
+| tx_bias current from VCAS awake (uA) | 3.4 | 0.4 | 2.5 | 4.4 |
+| tx_bias current from VCAS asleep (nA) | 0.2 | 0.4 | 1.3 | 4.8 |
 
 At fast vgc overshoots to about 1.61 V some 30 to 50 ns after bias_en, because vgr starts above its level while the replica settles from above, and it is back within 2% by 100 ns. No trigger can be released then. The 50 ns row is listed as unmet.
 
@@ -39,7 +39,7 @@ The pulse, energy and wake-up benches fire 2 us after EN and print the distance 
 
 ## Crossings
 
-`signoff sim benches/outside.toml bias --corner ff_low,ff_cold,ss_passive_fast,ff_passive_slow --samples 0` (the bias
+On 8a7276a, whose window differs from 4b25869 only in vgr's hold in sleep, `signoff sim benches/outside.toml bias --corner ff_low,ff_cold,ss_passive_fast,ff_passive_slow --samples 0` (the bias
 bench of `make crossings`):
 
 | figure | ff_low | ff_cold | ss_passive_fast | ff_passive_slow |
