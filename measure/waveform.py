@@ -24,16 +24,20 @@ def checked(t, *columns):
     return (t, *arrays)
 
 
+def split_rows(path):
+    """The non-blank lines of a text file, each split into fields."""
+    try:
+        with open(path) as file:
+            return [line.split() for line in file if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}") from error
+
+
 def read_wrdata(path, count):
     """Read `count` vectors written by `wrdata`, whose rows are "t a t b ...", as (t, [a, b, ...])."""
     if count < 1:
         raise ValueError("at least one vector must be read")
-    try:
-        with open(path) as file:
-            rows = [line.split() for line in file if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from error
-
+    rows = split_rows(path)
     if len(rows) < 2:
         raise ValueError(f"{path}: fewer than two rows")
     widths = sorted({len(row) for row in rows})
@@ -57,12 +61,7 @@ def read_wrdata(path, count):
 
 def read_operating_point(path, count):
     """Read `count` values that `wrdata` wrote after an `op`, one row of "x a x b ...", as [a, b, ...]."""
-    try:
-        with open(path) as file:
-            rows = [line.split() for line in file if line.strip()]
-    except OSError as error:
-        raise ValueError(f"{path}: {error.strerror}") from error
-
+    rows = split_rows(path)
     if len(rows) != 1 or len(rows[0]) != 2 * count:
         raise ValueError(f"{path}: expected one row of {2 * count} fields")
     try:
