@@ -31,11 +31,13 @@ xmref_diode ref_diode ref_diode ref ref sg13_lv_pmos w=8u l=2u
 xmref_out ref_out ref_diode ref ref sg13_lv_pmos w=8u l=2u
 viref ref_out iref 0
 
-* bias under test, with the shaper on vcn and vcp and the driver holding the switch gate low
+* bias under test, with the shaper on vcn and vcp and the driver holding the switch gate low; the shaper, driver and
+* core sit on the switched supply as in the macro, because vdrv's ramp at wake-up reaches vcp through the shaper
 xbias vdd vcas vss iref bias_en vcn vcp vgc vsn tx_bias
-xshaper vdl vss trig trig_en vcn vcp early late tx_shaper
-xdriver vdl vss early late early_d late_d tx_driver
-xpa vdl vss early_d late_d vgc vsn d x out tx_pa_core
+xsupply vdl vss bias_en vdrv tx_supply
+xshaper vdrv vss trig trig_en vcn vcp early late tx_shaper
+xdriver vdrv vss early late early_d late_d tx_driver
+xpa vdrv vss early_d late_d vgc vsn d x out tx_pa_core
 xdecap vl1d vss vgc tx_decap
 
 * coils and leads as in the top level

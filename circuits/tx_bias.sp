@@ -41,6 +41,9 @@ xn_d1 VCN VCN VSS VSS sg13_lv_nmos w=1u l=1u
 xn_m VCP VCN mg VSS sg13_lv_nmos w=1u l=12u  ; about 1.5 uA, vcp only times the return edge
 xn_men mg en VSS VSS sg13_lv_nmos w=1u l=0.13u
 xp_d VCP VCP VDD VDD sg13_lv_pmos w=4u l=1u
+* vcp's decoupling returns to vdd, the source of xp_d and xp_sn; returned to the shaper's switched vdrv it was lifted
+* by about 0.25 v when vdrv ramped at wake-up, and the mirror's 1.5 ua took about 90 ns to bring it back
+xc_vcp VCP VDD cap_cmim w=10u l=10u
 
 * clamps
 xn_cl VCN enb VSS VSS sg13_lv_nmos w=1u l=0.13u

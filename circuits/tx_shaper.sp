@@ -73,5 +73,5 @@ xp_e3 EARLY c3 VDD VDD sg13_lv_pmos w=6u l=0.2u
 
 * bias decoupling
 xc_vcn VCN VSS cap_cmim w=20u l=20u
-xc_vcp VCP VDD cap_cmim w=10u l=10u
+* vcp's decoupling is in tx_bias, returned to the ungated vdd
 .ends tx_shaper

@@ -214,11 +214,21 @@ def logged_values(run, spec):
     return found
 
 
+SIMULATOR_STOPPED = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b", re.M)
+
+
 def logged_figures(folder):
-    """Figures that a run's post script or command printed as "name = number" lines."""
+    """Figures that a run's post script or command printed as "name = number" lines.
+
+    A run whose ngspice log holds an error line has no post log, because the post is not run after a failed
+    simulation; it gives no figures. A folder with neither a post log nor such an error stops the table.
+    """
     logs = [folder / name for name in ("post.log", "command.log") if (folder / name).is_file()]
     if not logs:
-        raise DatasheetError(f"{folder} holds neither post.log nor command.log")
+        run_log = folder / "run.log"
+        if run_log.is_file() and SIMULATOR_STOPPED.search(run_log.read_text(errors="replace")):
+            return {}
+        raise DatasheetError(f"{folder} holds neither post.log nor command.log, nor a run.log with an error")
     figures = {}
     for log in logs:
         for name, text in re.findall(r"^(\w+) = (\S+)\s*$", log.read_text(), re.M):

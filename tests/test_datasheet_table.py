@@ -139,10 +139,31 @@ def test_sample_condition_garbled(name):
         sample_condition(name)
 
 
+FULL_ROWS = "vpp,tt,2.4,V,schematic\nvpp_stretch,tt,2.4,V,schematic\nfall_quiet,tt,1e-05,,schematic\n"
+
+
 def test_sample_without_log_fails(tmp_path):
-    path = write_run(tmp_path / "run", "vpp,tt,2.4,V,schematic\n")
+    path = write_run(tmp_path / "run", FULL_ROWS)
     (tmp_path / "run" / "spec" / "shaper" / "tt_temp_85_vdd_1.32_sample_2" / "post.log").unlink()
-    with pytest.raises(DatasheetError):
+    with pytest.raises(DatasheetError, match="sample_2 holds neither"):
+        characteristics(tmp_path / "run", config(tmp_path), read_values(path))
+
+
+def test_sample_stopped_by_simulator_gives_no_value(tmp_path):
+    path = write_run(tmp_path / "run", FULL_ROWS)
+    folder = tmp_path / "run" / "spec" / "shaper" / "tt_temp_85_vdd_1.32_sample_2"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Note: Transient op started\nError: Transient op failed, timestep too small\n")
+    lines = table_lines(characteristics(tmp_path / "run", config(tmp_path), read_values(path)))
+    assert ["1.32 V, 85 C", "2", "1", "104.8", "104.8"] in lines
+
+
+def test_sample_with_clean_run_log_and_no_post_log_fails(tmp_path):
+    path = write_run(tmp_path / "run", FULL_ROWS)
+    folder = tmp_path / "run" / "spec" / "shaper" / "tt_temp_85_vdd_1.32_sample_2"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
+    with pytest.raises(DatasheetError, match="sample_2 holds neither"):
         characteristics(tmp_path / "run", config(tmp_path), read_values(path))
 
 

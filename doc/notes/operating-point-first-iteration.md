@@ -1,0 +1,40 @@
+# The operating point's first Newton iteration
+
+## Failure
+
+In the sign-off run of 4b25869, 5 of the 120 mismatch runs of the shaper bench at tt (samples 15, 18 and 20 at
+1.08 V and -40 C, 12 and 17 at 1.32 V and -40 C) stopped with 'Transient op failed, timestep too small'. Their logs
+show every node voltage as not-a-number after ngspice's first attempt, and every later method (dynamic gmin stepping,
+true gmin stepping, source stepping and the transient operating point) failed from there. The project's CI on
+another machine failed the spec group on the same commit; its printed part does not show which run failed.
+
+## What was tried
+
+Each case was rerun as a copy of the failing run folder with one option changed (scratch runs under /tmp, not kept).
+
+| options added | cases run | failed |
+|---|---|---|
+| none (the sign-off run) | 120 samples at tt, 4b25869 | 5 |
+| rshunt=1e13 | the 5 failures of 4b25869 | 0 |
+| rshunt=1e13 | 30 samples at 1.08 V, -40 C, this change | 1 (another sample) |
+| gminsteps=100, srcsteps=100, gmin=1e-14 or itl1=1000 | one failure | 1 each |
+| noopiter | 120 samples at tt, 4b25869 | 1 (sample 18 at 1.32 V, -40 C) |
+| noopiter | 60 samples at -40 C at tt, this change | 0 |
+| noopiter, in `signoff sim ... shaper --corner tt,slow,slow_hot,fast` | 480 samples, this change | 9 (none at tt; 2 at slow, 2 at slow_hot, 5 at fast, all at 1.08 V) |
+| noopiter rshunt=1e13 | the first 98 of those 480 | 2 (others than before) |
+| noopiter rshunt=1e13 or rshunt=1e12 | sample 29 at slow, 1.08 V, 85 C | 1 |
+
+## Cause, as far as it was found
+
+A failed first Newton iteration from zero leaves not-a-number voltages that the later methods start from, so one
+failure stops every method. Skipping that iteration (noopiter) starts with gmin stepping from zero. The remaining
+failures move from sample to sample with any change of options or circuit, so the device or node that gives the
+first not-a-number was not found; nodes between two switches that are both off (the settling window's legs at rest,
+the NAND stacks of the timers) are defined only by leakage, which is smallest at -40 C.
+
+## What was kept
+
+[spice] options now hold noopiter. With it, on this change, no run failed among the 120 tt mismatch runs that CI
+makes, the pulse and shaper benches at the four corners and the wake-up bench at tt and slow (`signoff sim` on a
+scratch configuration that includes the sign-off one). The mismatch runs at the other corners, which CI does not
+make, still failed in 9 of 360; the sign-off run of this change is recorded in the README.
