@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
 reading of the plan and the specification added case S1, a review of the revised plan added R16 to R20, and a review
-of the third revision added R21 to R25 and the faults F1 to F4, which runs beside that review found. Rows D1 to D14
+of the third revision added R21 to R25 and the faults F1 to F4, which runs beside that review found. Rows D1 to D16
 are faults that the design's own runs found later. The table keeps each finding with its failing case,
 its severity, the fix taken and the test or run that covers it, with the result of that run. Figures marked
 *schematic* or *extracted* say which netlist of tx_pa_core the run simulated. A run named by a make target runs
@@ -240,8 +240,8 @@ outside CI, and its result is given here with its corners.
        the replica ready within about 100 ns (note on the cascode gate settling). The pulse, energy and wake-up
        benches fire after they show vgc, vdrv and vcn at their DC values.
      - bias row bias_vgc_150ns at 2 % against the DC value at every corner; rows pulse_vgc_settled,
-       energy_vgc_settled and wakeup_reference_settled at 0.5 %; ``make burst``, which still finds vgc 2.4 to 3.7 %
-       low at the first pulse after the release in the whole macro (listed as macro_vgc_at_release)
+       energy_vgc_settled and wakeup_reference_settled at 0.5 %; ``make burst`` on c6dbd84 (vgc at the first pulse
+       after the release within 0.15 % of its level at pulse 30 at tt, slow_hot and fast; see D15)
    * - D11
      - low
      - The sequencer bench's decks had no solver options, and the model's fast lag reset stopped ngspice with a time
@@ -269,6 +269,24 @@ outside CI, and its result is given here with its corners.
        short of VDD or bias_en is low.
      - pulse, energy and wake-up benches (DC values printed as vgc_dc_pct, vdrv_dc_pct and vcn_dc_pct); note on the
        settled bias in the benches
+   * - D15
+     - high
+     - In the whole macro vgc was 2.4 to 3.7 % low at the first pulse after the release, while the bias bench gave
+       at most 0.5 %. The shaper decoupled vcp to its own supply pin, which in the macro is the switched vdrv; vdrv's
+       ramp at wake-up lifted vcp by about 0.25 V, and vsn, pb, the replica and vgr followed. The bias bench had the
+       shaper on an unswitched supply.
+     - vcp's decoupling sits in tx_bias, returned to VDD, the source of the mirror diode and of the sink bias. The
+       bias bench puts the shaper, driver and core on tx_supply's vdrv, as the macro does.
+     - bias row bias_vgc_150ns at every corner, with vdrv switched; ``make burst`` (vgc before pulses 01 and 30);
+       note on vcp's decoupling return
+   * - D16
+     - medium
+     - ngspice's operating point failed in about 1 of 25 mismatch runs at -40 C: a failed first Newton iteration left
+       not-a-number voltages that every later method started from. The failing sample moves with any change.
+     - The sign-off configuration's solver options skip that iteration (noopiter). Mismatch runs at the corners that
+       CI does not run still fail in 9 of 360.
+     - row width_mismatch at tt (every run gives a value in the sign-off run recorded in the README); note on the
+       operating point's first iteration
    * - R21
      - rejected
      - Each pulse was taken to leave vgc 21 mV lower at tt, a net charge that only VCAS could return at about

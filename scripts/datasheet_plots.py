@@ -58,7 +58,8 @@ def pulse_plot(run, values, configuration, path):
     swing = figures_at_corners(values, configuration, "vpp")
     figure, axes = plt.subplots(figsize=FIGURE_INCHES)
     for corner in CORNERS:
-        t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", 6)
+        # the pulse deck writes nine vectors, trig_pin and out first
+        t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", 9)
         edge = rising_edges(t, trig)[-1]
         times, voltage = window(t, out, edge, t[-1])
         axes.plot(1e9 * (times - edge), voltage, color=COLOURS[corner], linewidth=1,

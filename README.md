@@ -50,23 +50,23 @@ plots.
 |---|---|---|---|---|---|---|---|
 | Vpp into 50 ohm (V) | at least 1.6 | 2.45 | 2.18 | 1.86 | 2.30 | extracted | met |
 | Vpp over VDD | at least 1.0 | 2.04 | 2.02 | 1.72 | 1.74 | extracted | met |
-| energy in 3.1 to 10.6 GHz (%) | at least 70 | 93.7 | 92.8 | 92.6 | 96.6 | extracted | met |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 93.8 | 92.6 | 92.5 | 96.7 | extracted | met |
 | PSD at 1 MHz PRF, highest line in band (dBm/MHz) | at most -41.3 | -59.2 | -60.5 | -61.4 | -59.7 | model | met |
-| model Vpp against the transistors (%) | at most 10 | 0.8 | 0.1 | 3.6 | 7.3 | model | met |
-| supply energy per pulse at 10 MHz, at the pins (pJ) | at most 40 | 40.95 |  |  |  | extracted | open |
+| model Vpp against the transistors (%) | at most 10 | 0.8 | 0.2 | 3.6 | 7.3 | model | met |
+| supply energy per pulse at 10 MHz, at the pins (pJ) | at most 40 | 40.97 |  |  |  | extracted | open |
 | wake-up, EN to a pulse within 10 % of the settled one (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | extracted | met |
 | sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | extracted | met |
-| M1 drain-source peak (V) | at most 1.32 | 1.105 | 1.045 | 1.086 | 1.045 | extracted | met |
+| M1 drain-source peak (V) | at most 1.32 | 1.105 | 1.045 | 1.086 | 1.058 | extracted | met |
 | M2 drain-source peak (V) | at most 3.3 | 1.57 | 1.35 | 1.21 | 1.69 | extracted | met |
 | switch gate width at VDD/2 (ps) | 75 to 105 | 105.0 | 131.4 | 132.3 | 77.9 | extracted | open at slow and slow_hot |
-| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 5 of 120 runs without a value (operating point failed at -40 C) | | | | extracted | open |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 89.5 to 128.9 over all 120 runs, 49 outside (most at 1.08 V) | | | | extracted | open |
 | sequencer bench failures | 0 | 0 | | | | RTL and model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL and netlist | met |
 | sequencer setup slack, slow, 5 % derate (ns) | at least 0 | 4.288 | | | | routed | met |
 | sequencer hold slack, fast, 5 % derate (ns) | at least 0 | 0.101 | | | | routed | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | routed | met |
 | pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.40 | 0.40 | 0.40 | 0.38 | extracted | met |
-| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.445 | | | | extracted | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.446 | | | | extracted | met |
 
 The pulse, energy and wake-up benches fire their judged pulses 2 us after EN, and each shows the cascode gate (vgc),
 the driver supply (vdrv) and the starve bias (vcn) within 0.5 % of their DC values there, against an operating point of
@@ -80,13 +80,13 @@ Rows of the project's own, from the same runs:
 | width with 5 ns TRIG edges (ps) | 75 to 105 | 104.9 | 131.6 | 132.3 | 77.8 | open at slow and slow_hot |
 | gate excursion after TRIG falls, over VDD | at most 0.25 | 0.00001 | 0.00000 | 0.00001 | 0.00004 | met |
 | the same with 5 ns TRIG edges | at most 0.25 | 0.0011 | 0.0015 | 0.0011 | 0.0018 | met |
-| vgc 50 ns after bias_en, from its DC value (%) | at most 10 | 0.2 | 14.7 | 8.7 | 12.5 | open at slow and fast |
-| vgc 150 ns after bias_en, from its DC value (%) | at most 2 | 0.32 | 0.08 | 0.37 | 0.33 | met |
-| vgc at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.133 | 0.165 | 0.277 | 0.072 | met |
+| vgc 50 ns after bias_en, from its DC value (%) | at most 10 | 0.1 | 15.0 | 8.9 | 12.1 | open at slow and fast |
+| vgc 150 ns after bias_en, from its DC value (%) | at most 2 | 0.42 | 0.08 | 0.23 | 0.39 | met |
+| vgc at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.132 | 0.162 | 0.277 | 0.081 | met |
 | vdrv at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | met |
 | vcn at the pulse bench's trigger, from its DC value (%) | at most 0.5 | 0.0000 | 0.0018 | 0.0007 | 0.0000 | met |
 | vgc at the energy bench's triggers, from its DC value (%) | at most 0.5 | 0.124 |  |  |  | met |
-| vgc at the wake-up bench's reference pulse, from its DC value (%) | at most 0.5 | 0.133 | 0.217 | 0.204 | 0.072 | met |
+| vgc at the wake-up bench's reference pulse, from its DC value (%) | at most 0.5 | 0.133 | 0.214 | 0.204 | 0.081 | met |
 | middle node at rest (V) | at most 1.05 | 1.00 | 0.93 | 0.99 | 0.92 | met |
 | tx_bias current from VDD awake (uA) | at most 12 | 6.0 | 5.2 | 4.8 | 7.0 | met |
 | tx_bias current from VCAS awake (uA) | at most 5 | 3.4 | 0.4 | 2.5 | 4.4 | met |

@@ -26,6 +26,13 @@ operating point with bias_en high):
 
 At fast vgc overshoots to about 1.61 V some 30 to 50 ns after bias_en, because vgr starts above its level while the replica settles from above, and it is back within 2% by 100 ns. No trigger can be released then. The 50 ns row is listed as unmet.
 
+On c6dbd84 the bias bench gives 0.1, 15.0, 8.9 and 12.1 % at 50 ns at tt, slow, slow_hot and fast. At slow the
+enable node itself is slow: a scratch copy of the bias deck (tt and slow, saving tx_bias's nodes) shows en at 0.35 V
+4 ns after bias_en and 0.6 V at 8 ns, against 0.86 V at 4 ns at tt, because the thick-oxide pull-up of en (4 um) feeds
+the input resistors of the kick and of both windows as well as their gates, so the kick comes about 15 ns later than
+at tt. At fast vgc follows vgr, which follows the replica as it settles from above, to about 1.58 V 40 to 50 ns after
+bias_en. Neither was changed here; the row stays listed.
+
 After the release vgc strays a little while the window is open, because the replica's window legs do not copy its
 density exactly, and it drifts back through the follower once the window has closed. From the scratch copies of the
 bias deck on the same tx_bias (EN at 100 ns, 1.5 us run):
@@ -51,6 +58,26 @@ bench of `make crossings`):
 
 At ss with bcs passives the 150 ns figure misses the 2 % of the bias row. The rppd timing of the kick and of the
 settling window is at its shortest there while the replica is at its slowest. The case is listed as open.
+
+On c6dbd84, which returns vcp's decoupling to VDD and puts the bias bench's shaper, driver and core on tx_supply's
+vdrv, `make crossings` (the same command) gave:
+
+| figure | ff_low | ff_cold | ss_passive_fast | ff_passive_slow |
+|---|---|---|---|---|
+| vgc 50 ns after bias_en, off DC (%) | 11.49 | 5.91 | 11.29 | 15.32 |
+| vgc 150 ns after bias_en, off DC (%) | 0.45 | 0.45 | 2.82 | 0.14 |
+| middle node at rest (V) | 0.905 | 0.974 | 0.930 | 0.917 |
+| tx_bias current from VCAS asleep (nA) | 4.8 | 0.3 | 0.4 | 4.8 |
+
+The case at ss with bcs passives is unchanged and stays listed.
+
+## In the whole macro
+
+The bias bench once had its shaper on an unswitched supply. In the macro the shaper sits on vdrv, which ramps up with
+bias_en, and the shaper's vcp decoupling to vdrv lifted vcp by about 0.25 V; the chain behind vcp then left vgc 2.4 to
+3.7 % low at the first pulse after the release (note on vcp's decoupling return). With the capacitor returned to VDD
+in tx_bias, `make burst` on c6dbd84 gives vgc at the first pulse within 0.15 % of its level at pulse 30 at tt,
+slow_hot and fast (note on the long burst).
 
 ## Attempts
 

@@ -123,12 +123,31 @@ Findings on these revisions:
   slow_hot and 2.4 % at fast on 8a7276a, and 2.0 % and 0.5 % at tt and fast with the vcn kick. The bias bench, which
   has the same blocks, gives at most 0.5 % at that time. In the macro the IREF pin falls to vcn's sleep level at
   wake-up, vcn takes about 60 ns to come up on the reference current, and vcp, vsn, pb and the replica sag between 40
-  and 120 ns after EN (scratch copy of the pulse deck at tt saving those nodes). This is listed as open.
+  and 120 ns after EN (scratch copy of the pulse deck at tt saving those nodes). The cause was vcp's decoupling,
+  returned to the shaper's switched supply; c6dbd84 mends it (section below).
 - M1's peak exceeds the first pulse's in every later pulse at every corner, by up to 47 mV at tt (1.110 V), because
   the middle node rises with vgc. It stays under the 1.2 V design margin and the 1.32 V limit.
 - M2's peak exceeds the first pulse's only at fast on 544543b, by 3.1 mV (1.688 V at pulse 12), far under 3.0 V.
 - Period 01 takes 56 to 63 pJ, because the settling window draws from VCAS while it is open. After it has closed the
   energy per period is 40.95 pJ at tt.
+
+### vcp's decoupling returned to VDD
+
+c6dbd84 moves vcp's decoupling from the shaper's switched supply to tx_bias's VDD (note on vcp's decoupling return).
+`make burst` on it, extracted core, one thread per run, three corners side by side:
+
+| corner | Vpp 01 (V) | lowest Vpp (V) | settled Vpp (V) | >2 % off | M1 peak 01, highest later (V) | M2 peak 01, highest later (V) | stress above 01 | vgc before 01 and 30 (V) | energy 01 and 30 (pJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.444 | 2.439 (03) | 2.445 | 0 | 1.1100, 1.1086 (02) | 1.5717, 1.5763 (08) | 27 | 1.650, 1.649 | 51.94, 40.95 |
+| slow_hot | 1.861 | 1.857 (27) | 1.859 | 0 | 1.0868, 1.0936 (06) | 1.2127, 1.2148 (29) | 28 | 1.648, 1.646 | 44.78, 31.82 |
+| fast | 2.292 | 2.292 (01) | 2.297 | 0 | 1.0174, 1.0203 (02) | 1.6859, 1.6886 (10) | 29 | 1.423, 1.424 | 55.00, 44.66 |
+
+- vgc before the first pulse is now within 0.15 % of its level at pulse 30 at every corner run, against 2.4 to 3.7 %
+  on 8a7276a.
+- Every pulse is within 2 % of the burst's settled Vpp.
+- Later stress peaks still exceed the first pulse's, by at most 6.8 mV on M1 (slow_hot, 1.094 V) and 4.6 mV on M2
+  (tt, 1.576 V), under the 1.2 V and 3.0 V design margins; this stays listed (burst_stress_above_first).
+- Period 01 takes 45 to 55 pJ while the settling window is open, 40.95 pJ at tt after it.
 
 ## Pulse by pulse
 
