@@ -14,8 +14,11 @@ build/rieta_seq.json: rtl/rieta_seq.sv scripts/synth_seq.tcl
 build/rieta_seq.spice: build/rieta_seq.json scripts/seq_netlist.py
 	$(PYTHON) scripts/seq_netlist.py $< $(SEQ_CELLS_SPICE) $@
 
+# the tests run on TEST_JOBS workers (pytest-xdist); they simulate nothing and share no files
+TEST_JOBS ?= 8
+
 test-measure:
-	$(PYTHON) -m pytest -q $(wildcard tests/test_*.py)
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) $(wildcard tests/test_*.py)
 
 # sequencer bench around the model, reset test and stock flow, each in its own folder under build
 .PHONY: seq-bench seq-reset seq-flow
