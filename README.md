@@ -35,7 +35,7 @@ its level within about 100 ns, so the cascode gate is within 0.5 % of its DC val
 ## Results
 
 Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` in `.ci/run` on a fresh clone of
-commit 0c87397 (2026-12-23), the same as those of the sign-off run of c6dbd84 that the datasheet's tables come from. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
+commit 1af369b (2026-12-23), the same as those of the sign-off run of c6dbd84 that the datasheet's tables come from. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
 by layout/pa_core.py and every transistor bench simulates its Magic extraction, with Magic's coupling capacitors and
 its fingers joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside
 the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
@@ -127,27 +127,25 @@ the time from its deck being written to its last file being written (fault runs 
 
 | bench | runs | CPU (min) |
 |---|---|---|
-| pulse | 4 | 9.4 |
-| shaper (4 corners and 120 mismatch samples) | 124 | 38.1 |
-| trig_edge | 4 | 1.7 |
-| energy | 1 | 4.5 |
-| wakeup | 4 | 11.1 |
-| sleep | 4 | 6.3 |
-| bias | 4 | 7.2 |
-| model | 4 | 11.3 |
-| sweep | 3 | 0.9 |
-| fano | 3 | 0.9 |
+| pulse | 4 | 10.4 |
+| shaper (4 corners and 120 mismatch samples) | 124 | 30.6 |
+| trig_edge | 4 | 1.5 |
+| energy | 1 | 3.6 |
+| wakeup | 4 | 9.0 |
+| sleep | 4 | 5.3 |
+| bias | 4 | 5.8 |
+| model | 4 | 11.5 |
+| sweep | 3 | 0.8 |
+| fano | 3 | 0.8 |
 | seq_bench, seq_reset | 2 | 0.1 |
-| seq_flow (two cores) | 1 | 0.9 of wall time |
+| seq_flow (two cores) | 1 | 0.8 of wall time |
 
-The faults took 289 s of wall time in the same run. That run of `.ci/run`, on a fresh clone of 0c87397 with an empty
-HOME and this machine's externally managed Python 3.13 first on PATH, took 1209 s of wall time on 8 cores (2026-12-23,
-exit 0, 309 tests passed, SIGNOFF PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables
-above. That is 9 s over the 20 minutes that CI is to stay within. A fresh-clone run of 3bf2704 on the same machine earlier
-that day took 1128 s. In this run the tests, which simulate nothing, took 128 s against 92 s and the core's DRC 20 s
-against 13 s, so the machine was slower; the benches' CPU times were 0 to 32 % higher (shaper 38.1 against 32.4 min,
-wakeup 11.1 against 9.0, pulse 9.4 against 9.4), and how much of that the operating point's new option (noopiter)
-adds was not separated. This stays listed (ci_wall_time).
+The faults took 257 s of wall time in the same run. That run of `.ci/run`, on a fresh clone of 1af369b with an empty
+HOME and this machine's externally managed Python 3.13 first on PATH, took 980 s of wall time on 8 cores (2026-12-23,
+exit 0, 309 tests passed in 29 s on eight workers, SIGNOFF PASS for pa_core and SIGNOFF OPEN for rieta), and its
+figures are those in the tables above. The run before it, on 0c87397 with the tests on one worker, gave the same
+figures in 1209 s, the tests alone taking 128 s on a machine that was slower that hour (the core's DRC took 20 s
+against 17 s here).
 
 ## Running
 
