@@ -281,8 +281,9 @@ outside CI, and its result is given here with its corners.
        note on vcp's decoupling return
    * - D16
      - medium
-     - ngspice's operating point failed in about 1 of 25 mismatch runs at -40 C: a failed first Newton iteration left
-       not-a-number voltages that every later method started from. The failing sample moves with any change.
+     - ngspice's operating point failed in about 1 of 25 mismatch runs at -40 C: after a failed first Newton
+       iteration every later method failed too, with every node voltage not-a-number at the end. The failing sample
+       moves with any change.
      - The sign-off configuration's solver options skip that iteration (noopiter). Mismatch runs at the corners that
        CI does not run still fail in 9 of 360.
      - row width_mismatch at tt (every run gives a value in the sign-off run recorded in the README); note on the

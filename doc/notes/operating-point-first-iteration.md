@@ -26,8 +26,9 @@ Each case was rerun as a copy of the failing run folder with one option changed 
 
 ## Cause, as far as it was found
 
-A failed first Newton iteration from zero leaves not-a-number voltages that the later methods start from, so one
-failure stops every method. Skipping that iteration (noopiter) starts with gmin stepping from zero. The remaining
+The logs show a failed first Newton iteration from zero, then every later method failing, with every node voltage
+not-a-number at the end; the likeliest reading, not shown here, is that the later methods start from the voltages
+that the failed iteration left. Skipping that iteration (noopiter) starts with gmin stepping from zero. The remaining
 failures move from sample to sample with any change of options or circuit, so the device or node that gives the
 first not-a-number was not found; nodes between two switches that are both off (the settling window's legs at rest,
 the NAND stacks of the timers) are defined only by leakage, which is smallest at -40 C.
