@@ -9,6 +9,8 @@ from measure.waveform import mean, rising_edges, window
 
 LEAD = 0.2e-9
 REST = 0.5e-9
+# vectors that benches/pulse.sp writes into pulse.dat
+PULSE_VECTORS = 9
 
 
 def vgc_dip(t, cascode, edge):
@@ -18,7 +20,7 @@ def vgc_dip(t, cascode, edge):
 
 
 def measure():
-    t, (trig, out, drain, middle, ground, cascode, supply, bias, ready) = read("pulse.dat", 9)
+    t, (trig, out, drain, middle, ground, cascode, supply, bias, ready) = read("pulse.dat", PULSE_VECTORS)
     vdd = setting("VDD")
     dc = read_dc(vdd)
 

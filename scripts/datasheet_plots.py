@@ -11,7 +11,7 @@ import numpy as np
 
 from measure.psd import psd_lines_dbm_per_mhz
 from measure.pulse import F_HI, F_LO
-from measure.pulse_post import LEAD
+from measure.pulse_post import LEAD, PULSE_VECTORS
 from measure.waveform import read_wrdata, rising_edges, window
 from scripts.datasheet_table import (CORNERS, Configuration, DatasheetError, corner_values, read_values,
                                      replace_block, sample_groups, source)
@@ -58,8 +58,7 @@ def pulse_plot(run, values, configuration, path):
     swing = figures_at_corners(values, configuration, "vpp")
     figure, axes = plt.subplots(figsize=FIGURE_INCHES)
     for corner in CORNERS:
-        # the pulse deck writes nine vectors, trig_pin and out first
-        t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", 9)
+        t, (trig, out, *_) = read_wrdata(corner_folder(run, "pulse", corner) / "pulse.dat", PULSE_VECTORS)
         edge = rising_edges(t, trig)[-1]
         times, voltage = window(t, out, edge, t[-1])
         axes.plot(1e9 * (times - edge), voltage, color=COLOURS[corner], linewidth=1,
