@@ -30,7 +30,7 @@ search:
 
 # review cases outside CI, each writing its own folder under build/outside
 OUTSIDE = signoff sim benches/outside.toml
-.PHONY: findings crossings no-bias leads-doubled short-enable idle-pulse burst
+.PHONY: findings crossings no-bias leads-doubled short-enable idle-pulse burst unjoined
 
 findings: crossings no-bias leads-doubled short-enable idle-pulse enfall
 
@@ -53,3 +53,9 @@ idle-pulse: all
 
 burst: all
 	$(OUTSIDE) burst --corner tt,slow_hot,fast --out build/outside/burst
+
+# the pulse bench on the drawn core's fingers as Magic writes them, not joined into the schematic's instances
+# (the datasheet's note on finger grouping; about 1900 devices, so one corner unless CORNER names more)
+CORNER ?= tt
+unjoined: all
+	$(OUTSIDE) pulse --corner $(CORNER) -D core=tx_pa_core --out build/outside/unjoined

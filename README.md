@@ -37,7 +37,11 @@ its level within about 100 ns, so the cascode gate is within 0.5 % of its DC val
 Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` in `.ci/run` on a fresh clone of
 commit 1af369b (2026-12-23), the same as those of the sign-off run of c6dbd84 that the datasheet's tables come from. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
 by layout/pa_core.py and every transistor bench simulates its Magic extraction, with Magic's coupling capacitors and
-its fingers joined into the schematic's instances. The other blocks, the coils, the leads and the decoupling outside
+its fingers joined into the schematic's instances. The kit's MOS models put a fixed gate resistance into each
+instance, so the grouping sets the cascode's gate resistance, and the figures hold for the joined netlist: with the
+fingers as Magic writes them the pulse bench gave 2.907 V and a cascode peak of 1.884 V at tt (`make unjoined`,
+2026-12-24), against 2.446 V and 1.574 V below; the datasheet's Electrical characteristics section says what this
+covers. The core's wiring resistance is not extracted. The other blocks, the coils, the leads and the decoupling outside
 the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
 configuration of kind models carries no layout of its own; the run's netlists hold the extracted core. The PSD and the
 model's Vpp come from the Verilog-A model, whose parameters the model bench takes from block runs at the same corner.
@@ -162,6 +166,7 @@ this repository). Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's bench, reset test and flow, outside a sign-off run |
 | `make datasheet RUN=build/signoff/rieta` | refreshes the datasheet's tables and plots from a sign-off run (needs matplotlib) |
 | `make burst` | a 10 MHz burst of 30 pulses from the release at tt, slow_hot and fast, each pulse's Vpp, stress, vgc and energy (outside CI, about 9 min a corner) |
+| `make unjoined` | the pulse bench with the drawn core's fingers as Magic writes them, not joined (outside CI, about 18 min at tt; `CORNER=` names others) |
 | `make findings` | the review cases outside CI: `crossings`, `no-bias`, `leads-doubled`, `short-enable`, `idle-pulse` and `enfall`, each into build/outside (use `make -k`, since a run whose row misses exits non-zero) |
 
 `.ci/run` installs the system packages that these need, creates a Python virtual environment under build/ with

@@ -93,8 +93,16 @@ through 0.2 ohm and 1 nH in the testbenches, and the logic inputs come from kit 
 
 ## Electrical characteristics
 
-Figures marked extracted come from runs that simulate the Magic extraction of tx_pa_core, with the other blocks,
-the coils and the leads from their schematics. Figures marked schematic come from benches without the core, and
+Figures marked extracted come from runs that simulate the Magic extraction of tx_pa_core (capacitance only) with
+its fingers joined into the schematic's instances, with the other blocks, the coils and the leads from their
+schematics. The kit's MOS models put a fixed gate resistance into each instance (35 ohm in sg13_hv_nmos), so Vpp, the
+cascode's peak and the gate width depend on how the fingers are grouped: that resistance alone gives the cascode's gate about
+1.4 ohm as its 25 instances and about 0.05 ohm as its 725 fingers as Magic writes them. The wiring resistance of the core, the cascode
+gate's strap included, is not extracted. With the fingers as Magic writes them (1869 devices), the pulse bench at tt
+gave 2.907 V into 50 ohm and a cascode drain-source peak of 1.884 V, against 2.446 V and 1.574 V in the table below
+(`make unjoined`, 2026-12-24, transistors with the extracted core; the other corners and the gate width were not
+run on that netlist). The model's parameters and its agreement row come from the joined netlist and do not carry
+over to the other. Figures marked schematic come from benches without the core, and
 figures marked model come from the Verilog-A model. A cell reading "no value" is a run whose measurement gave none,
 for example a gate pulse whose top stays below 90 % of VDD.
 
