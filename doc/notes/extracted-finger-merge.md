@@ -7,8 +7,9 @@ The extracted transmitter then gave 0.64 V at tt (`signoff sim signoff/rieta.tom
 The script now reads the schematic and joins the fingers into exactly the schematic's instances, each with its finger count (25 cascode instances of 29 fingers, 13 switch instances of 38, and so on). The extracted transmitter then gave 2.34 V at tt against 2.54 V on the schematic.
 
 The join is not neutral either way. With the fingers as Magic writes them (1869 devices), the cascode's gate sits
-behind about 0.05 ohm of the model's fixed resistance instead of about 1.4 ohm, and the pulse bench gave 2.907 V into
-50 ohm and a cascode drain-source peak of 1.884 V at tt, against 2.446 V and 1.574 V on the joined netlist of the
-sign-off run (`make unjoined`, 2026-12-24, 17 min 29 s on one thread; the other corners and the shaper bench were not
-run on that netlist). The extraction holds capacitance only, so no wiring resistance of the gate strap bounds the
-single-finger case, and the datasheet now says which netlist its extracted figures hold for.
+behind about 0.05 ohm of the model's fixed resistance instead of about 1.4 ohm. `make unjoined` (2026-12-24, 17 min
+29 s on one thread) ran the pulse bench at tt on that netlist and gave 2.907 V into 50 ohm and a cascode drain-source
+peak of 1.884 V, against 2.445 V and 1.574 V on the joined netlist in the sign-off run of 51cbbf2 on the same machine.
+The other corners and the shaper bench were not run on the unjoined netlist. The extraction holds capacitance only, so
+no wiring resistance of the gate strap bounds the single-finger case, and the datasheet now says which netlist its
+extracted figures hold for.

@@ -39,3 +39,15 @@ the NAND stacks of the timers) are defined only by leakage, which is smallest at
 makes, the pulse and shaper benches at the four corners and the wake-up bench at tt and slow (`signoff sim` on a
 scratch configuration that includes the sign-off one). The mismatch runs at the other corners, which CI does not
 make, still failed in 9 of 360; the sign-off run of this change is recorded in the README.
+
+## Again on 2026-12-24
+
+In `.ci/run` on a fresh clone of 51cbbf2, 3 of the 120 tt mismatch runs of the shaper bench stopped with 'Transient
+op failed, timestep too small' after every method failed (sample 25 at 1.08 V and -40 C, samples 16 and 21 at 1.32 V
+and -40 C), where the sign-off run of c6dbd84 and the CI run of 1af369b, on 2026-12-23, had lost none. 51cbbf2 only
+moves the core netlist's path into a variable of the sign-off configuration. On this machine, `signoff sim` of the
+pulse bench at tt gave the same figures with a7c7d53's configuration and with 51cbbf2's, and `signoff sim` of the
+shaper bench at tt with 30 samples at 1.08 V and -40 C on a7c7d53's configuration stopped the same sample 25 (scratch
+runs under build/, not kept). The failures therefore follow the machine that runs ngspice, or the tools installed on it, not the change, and the
+figures of the runs that did converge moved in their third or fourth digit with it. noopiter is kept; no further
+option was tried in this stop.
