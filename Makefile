@@ -55,7 +55,8 @@ burst: all
 	$(OUTSIDE) burst --corner tt,slow_hot,fast --out build/outside/burst
 
 # the pulse bench on the drawn core's fingers as Magic writes them, not joined into the schematic's instances
-# (the datasheet's note on finger grouping; about 1900 devices, so one corner unless CORNER names more)
+# (the datasheet's Electrical characteristics section and the note on joined fingers; about 1900 devices, so one
+# corner unless CORNER names more)
 CORNER ?= tt
 unjoined: all
 	$(OUTSIDE) pulse --corner $(CORNER) -D core=tx_pa_core --out build/outside/unjoined

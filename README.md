@@ -150,8 +150,8 @@ HOME, took 1759 s of wall time on 8 cores (2026-12-24, exit 0, 309 tests passed 
 PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables above. A one-thread run of
 `make unjoined` shared the machine for its first nine minutes. The run of 1af369b on 2026-12-23, in the session
 before on a machine that may not be this one, took 980 s, and its figures differed from these in the third or fourth
-digit (Vpp at tt 2.446 V against 2.445 V; in-band energy at slow 92.57 % against 92.87 %) and in its mismatch runs, none of which stopped at the operating point. On this machine
-the pulse bench at tt with a7c7d53's configuration and with 51cbbf2's gave the same figures, and a7c7d53's
+digit (Vpp at tt 2.446 V against 2.445 V; in-band energy at slow 92.57 % against 92.87 %) and in its mismatch runs,
+none of which stopped at the operating point. On this machine the pulse bench at tt with a7c7d53's configuration and with 51cbbf2's gave the same figures, and a7c7d53's
 configuration stopped the same mismatch sample at 1.08 V and -40 C (note on the operating point's first iteration).
 
 ## Running

@@ -48,6 +48,6 @@ and -40 C), where the sign-off run of c6dbd84 and the CI run of 1af369b, on 2026
 moves the core netlist's path into a variable of the sign-off configuration. On this machine, `signoff sim` of the
 pulse bench at tt gave the same figures with a7c7d53's configuration and with 51cbbf2's, and `signoff sim` of the
 shaper bench at tt with 30 samples at 1.08 V and -40 C on a7c7d53's configuration stopped the same sample 25 (scratch
-runs under build/, not kept). The failures therefore follow the machine that runs ngspice, or the tools installed on it, not the change, and the
-figures of the runs that did converge moved in their third or fourth digit with it. noopiter is kept; no further
-option was tried in this stop.
+runs under build/, not kept). The failures therefore follow the machine that runs ngspice, or the tools installed on
+it, not the change, and the figures of the runs that did converge moved in their third or fourth digit with it.
+noopiter is kept; no further option was tried in this stop.
