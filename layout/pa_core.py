@@ -162,7 +162,8 @@ class Block:
         d.box(cell, "Metal2", *self.local["D"])
         d.box(cell, "Metal3", *self.local["G"])
 
-        # body tap below the source bus; the cascode rows lie within the latch-up distance of the switch's taps
+        # body tap below the source bus; the cascode rows have none of their own and take the ties that
+        # ties_along lays beside the switch rows
         if tap:
             tap_width = (high - low) // 100 * 100
             width = f"{tap_width / 1000:.1f}u"
@@ -198,6 +199,23 @@ def row(drawing, parent, device, size, x, y, pitch=None, mirror=False, tap=True,
 def span(blocks, key):
     boxes = [block[key] for block in blocks]
     return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def ties_along(drawing, parent, blocks, x1, x2, space=1000):
+    """Substrate ties in line with the blocks' own taps, from x1 to x2, in every gap wider than the spaces.
+
+    The switch instances stand at a wider pitch than the cascode instances and their half rows end sooner, so
+    without these ties parts of the cascodes' N+ diffusion lie more than the 20 um of the kit's latch-up rule
+    LU.b from a tie; a row of ties along the whole stack keeps every part of it within 13 um.
+    """
+    taps = sorted((block["B"][0] - 80, block["B"][2] + 80) for block in blocks)
+    bottom = blocks[0]["B"][1] - 80
+    cursor = x1
+    for left, right in taps + [(x2 + space, x2 + space)]:
+        width = (left - space - cursor) // 100 * 100
+        if width >= 1000:
+            drawing.place(parent, drawing.pcell("ptap1", w=f"{width / 1000:.1f}u", l="1u"), cursor, bottom)
+        cursor = max(cursor, right + space)
 
 
 def caps(drawing, parent, size, x, y, gap=1200):
@@ -251,6 +269,8 @@ def draw():
     m1_up_y = m2_up[0]["S"][1] + m1_low[0]["D"][3]
     m1_up = row(d, top, "nmos", (*M1[:3], M1[3] - half[0]), stack_x, m1_up_y, m1_pitch, mirror=True)
     stack_end = max(span(m1_low, "S")[2], span(m2_low, "S")[2])
+    ties_along(d, top, m1_low, stack_x, stack_end)
+    ties_along(d, top, m1_up, stack_x, stack_end)
     sink = row(d, top, "nmosHV", SINK, stack_end + 6000, 0)
     end = span(sink, "S")[2] + 1500
 
