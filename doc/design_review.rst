@@ -185,9 +185,9 @@ outside CI, and its result is given here with its corners.
      - Joining the extracted fingers into one instance per device put each whole device behind one gate resistance of
        the kit's model, and the extracted transmitter gave 0.64 V at tt against 2.54 V on the schematic.
      - scripts/merge_fingers.py joins the fingers into exactly the schematic's instances.
-     - pulse bench on the extracted core (2.44 V at tt); `make unjoined`, the same bench on the fingers as Magic
-       writes them (2.907 V at tt, so the datasheet says its extracted figures hold for the joined netlist); note on
-       joined fingers
+     - pulse bench on the extracted core (2.446 V at tt in the CI run of c097d5e); `make unjoined`, the same bench
+       on the fingers as Magic writes them (2.907 V at tt on the drawing of 51cbbf2, so the datasheet says its
+       extracted figures hold for the joined netlist); note on joined fingers
    * - D4
      - medium
      - The extraction adds about 0.5 pF on the switch gate, and the slow corners' gate pulse lost its top.

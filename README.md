@@ -35,13 +35,13 @@ its level within about 100 ns, so the cascode gate is within 0.5 % of its DC val
 ## Results
 
 Figures from `signoff run signoff/rieta.toml` and `signoff run signoff/pa_core.toml` in `.ci/run` on a fresh clone of
-commit 51cbbf2 (2026-12-24), the run that the datasheet's tables come from. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
+commit c097d5e (2026-12-25), the run that the datasheet's tables come from. tx_pa_core (stage 5, inverter 6, the switch stack, the sink, C1 to C3 and the core's decoupling) is drawn
 by layout/pa_core.py and every transistor bench simulates its Magic extraction, with Magic's coupling capacitors and
 its fingers joined into the schematic's instances. The kit's MOS models put a fixed gate resistance into each
 instance, so the grouping sets the cascode's gate resistance, and the figures hold for the joined netlist: with the
 fingers as Magic writes them the pulse bench gave 2.907 V and a cascode peak of 1.884 V at tt (`make unjoined`,
-2026-12-24), against 2.445 V and 1.574 V below; the datasheet's Electrical characteristics section says what this
-covers. The core's wiring resistance is not extracted. The other blocks, the coils, the leads and the decoupling outside
+2026-12-24, on the drawing of 51cbbf2, before the substrate ties along the stack), against 2.445 V and 1.574 V joined
+from that drawing; the datasheet's Electrical characteristics section says what this covers. The core's wiring resistance is not extracted. The other blocks, the coils, the leads and the decoupling outside
 the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
 configuration of kind models carries no layout of its own; the run's netlists hold the extracted core. The PSD and the
 model's Vpp come from the Verilog-A model, whose parameters the model bench takes from block runs at the same corner.
@@ -54,23 +54,23 @@ plots.
 |---|---|---|---|---|---|---|---|
 | Vpp into 50 ohm (V) | at least 1.6 | 2.45 | 2.18 | 1.86 | 2.30 | extracted | met |
 | Vpp over VDD | at least 1.0 | 2.04 | 2.02 | 1.72 | 1.74 | extracted | met |
-| energy in 3.1 to 10.6 GHz (%) | at least 70 | 93.7 | 92.9 | 92.5 | 96.7 | extracted | met |
+| energy in 3.1 to 10.6 GHz (%) | at least 70 | 94.0 | 92.6 | 92.4 | 96.6 | extracted | met |
 | PSD at 1 MHz PRF, highest line in band (dBm/MHz) | at most -41.3 | -59.2 | -60.5 | -61.4 | -59.7 | model | met |
 | model Vpp against the transistors (%) | at most 10 | 0.8 | 0.2 | 3.6 | 7.3 | model | met |
-| supply energy per pulse at 10 MHz, at the pins (pJ) | at most 40 | 40.97 |  |  |  | extracted | open |
+| supply energy per pulse at 10 MHz, at the pins (pJ) | at most 40 | 40.96 |  |  |  | extracted | open |
 | wake-up, EN to a pulse within 10 % of the settled one (ns) | at most 200 | 116.0 | 116.6 | 116.6 | 115.7 | extracted | met |
 | sleep current, all supplies (uA) | at most 5 | 0.50 | 0.44 | 0.44 | 0.83 | extracted | met |
 | M1 drain-source peak (V) | at most 1.32 | 1.105 | 1.045 | 1.086 | 1.058 | extracted | met |
 | M2 drain-source peak (V) | at most 3.3 | 1.57 | 1.35 | 1.21 | 1.69 | extracted | met |
 | switch gate width at VDD/2 (ps) | 75 to 105 | 105.0 | 131.4 | 132.3 | 77.9 | extracted | open at slow and slow_hot |
-| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 89.5 to 128.9 over the 117 of 120 runs that gave a value, 48 outside (most at 1.08 V); 3 runs at -40 C stopped at the operating point | | | | extracted | open |
+| width over mismatch, 30 samples x 4 (ps) | 75 to 105 | 89.5 to 128.9 over the 117 of 120 runs that gave a value, 48 outside (most at 1.08 V); 3 runs at 1.32 V and -40 C stopped at the operating point | | | | extracted | open |
 | sequencer bench failures | 0 | 0 | | | | RTL and model | met |
 | sequencer outputs unknown after reset | 0 | 0 | | | | RTL and netlist | met |
 | sequencer setup slack, slow, 5 % derate (ns) | at least 0 | 4.288 | | | | routed | met |
 | sequencer hold slack, fast, 5 % derate (ns) | at least 0 | 0.101 | | | | routed | met |
 | sequencer routing and antenna violations | 0 | 0 | | | | routed | met |
 | pulse duration to 10 % envelope (ns) | stretch, at most 1.0 | 0.40 | 0.40 | 0.40 | 0.38 | extracted | met |
-| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.445 | | | | extracted | met |
+| Vpp stretch goal (V) | stretch, 2.4 at tt | 2.446 | | | | extracted | met |
 
 The pulse, energy and wake-up benches fire their judged pulses 2 us after EN, and each shows the cascode gate (vgc),
 the driver supply (vdrv) and the starve bias (vcn) within 0.5 % of their DC values there, against an operating point of
@@ -128,33 +128,34 @@ at the right end. A row of substrate ties runs along the whole length of each ou
 part of the cascodes' diffusion, which has no taps of its own, lies within the 20 um of the kit's latch-up rule LU.b
 (12.8 um at most by the drawing's dimensions; see the note on substrate ties along the switch stack).
 
-CPU time of the whole macro's configuration in the CI run of 51cbbf2, one thread per ngspice run, taken for each run
+CPU time of the whole macro's configuration in the CI run of c097d5e, one thread per ngspice run, taken for each run
 as the time from its deck being written (for a command bench, its first file) to its last file being written (fault
 runs not included):
 
 | bench | runs | CPU (min) |
 |---|---|---|
-| pulse | 4 | 13.5 |
-| shaper (4 corners and 120 mismatch samples) | 124 | 60.0 |
-| trig_edge | 4 | 3.2 |
-| energy | 1 | 6.7 |
-| wakeup | 4 | 16.7 |
-| sleep | 4 | 10.4 |
-| bias | 4 | 14.1 |
-| model | 4 | 16.2 |
-| sweep | 3 | 1.9 |
-| fano | 3 | 1.9 |
-| seq_bench, seq_reset | 2 | 0.1 |
-| seq_flow (two cores) | 1 | 1.7 of wall time |
+| pulse | 4 | 7.2 |
+| shaper (4 corners and 120 mismatch samples) | 124 | 26.8 |
+| trig_edge | 4 | 1.5 |
+| energy | 1 | 3.3 |
+| wakeup | 4 | 8.5 |
+| sleep | 4 | 5.1 |
+| bias | 4 | 6.0 |
+| model | 4 | 8.5 |
+| sweep | 3 | 0.9 |
+| fano | 3 | 0.9 |
+| seq_bench, seq_reset | 2 | 0.0 |
+| seq_flow (two cores) | 1 | 0.8 of wall time |
 
-The faults took 455 s of wall time in the same run. That run of `.ci/run`, on a fresh clone of 51cbbf2 with an empty
-HOME, took 1759 s of wall time on 8 cores (2026-12-24, exit 0, 309 tests passed in 37 s on eight workers, SIGNOFF
-PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables above. A one-thread run of
-`make unjoined` shared the machine for its first nine minutes. The run of 1af369b on 2026-12-23, in the session
-before on a machine that may not be this one, took 980 s, and its figures differed from these in the third or fourth
-digit (Vpp at tt 2.446 V against 2.445 V; in-band energy at slow 92.57 % against 92.87 %) and in its mismatch runs,
-none of which stopped at the operating point. On this machine the pulse bench at tt with a7c7d53's configuration and with 51cbbf2's gave the same figures, and a7c7d53's
-configuration stopped the same mismatch sample at 1.08 V and -40 C (note on the operating point's first iteration).
+The faults took 226 s of wall time in the same run. That run of `.ci/run`, on a fresh clone of c097d5e with an empty
+HOME, took 841 s of wall time on 8 cores (2026-12-25, exit 0, 309 tests passed in 20 s on eight workers, SIGNOFF
+PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables above. The run of 51cbbf2 on
+2026-12-24, on a machine that may not be this one, took 1759 s. Its figures differed from these in the third or
+fourth digit, by the drawing and by the machine: the pulse bench at tt on this machine gave 2.445 V and 93.72 % in
+band with 5551333's drawing and 2.446 V and 93.95 % with c097d5e's (`signoff sim signoff/rieta.toml pulse --corner
+tt`, 2026-12-25). Its mismatch runs stopped at the operating point for sample 25 at 1.08 V and -40 C and samples 16
+and 21 at 1.32 V and -40 C; this run's stopped for samples 16, 20 and 21 at 1.32 V and -40 C (note on the operating
+point's first iteration).
 
 ## Running
 

@@ -51,3 +51,9 @@ shaper bench at tt with 30 samples at 1.08 V and -40 C on a7c7d53's configuratio
 runs under build/, not kept). The failures therefore follow the machine that runs ngspice, or the tools installed on
 it, not the change, and the figures of the runs that did converge moved in their third or fourth digit with it.
 noopiter is kept; no further option was tried in this stop.
+
+## On 2026-12-25
+
+In `.ci/run` on a fresh clone of c097d5e, which adds substrate ties to the drawn core and moves three of its coupling
+capacitors in their fourth or fifth digit, 3 of the 120 tt mismatch runs stopped in the same way: samples 16, 20 and
+21 at 1.32 V and -40 C. Sample 25 at 1.08 V and -40 C gave a value this time. No option was tried in this stop.
