@@ -173,6 +173,8 @@ class Block:
                 d.box(cell, "NWell", low - margin, TAP[0] - margin, high + margin, height + 310)
             else:
                 d.place(cell, d.pcell("ptap1", w=width, l="1u"), low, TAP[0])
+            # T is the tap's diffusion, B the metal inside it that the body connects through
+            self.local["T"] = (low, TAP[0], low + tap_width, TAP[1])
             self.local["B"] = (low + 80, TAP[0] + 80, low + tap_width - 80, TAP[1] - 80)
             if tap_to_source:
                 d.box(cell, "Metal1", low + 80, TAP[1] - 100, low + tap_width - 80, SOURCE_BUS_TOP - BUS)
@@ -208,8 +210,8 @@ def ties_along(drawing, parent, blocks, x1, x2, space=1000):
     without these ties parts of the cascodes' N+ diffusion lie more than the 20 um of the kit's latch-up rule
     LU.b from a tie; a row of ties along the whole stack keeps every part of it within 13 um.
     """
-    taps = sorted((block["B"][0] - 80, block["B"][2] + 80) for block in blocks)
-    bottom = blocks[0]["B"][1] - 80
+    taps = sorted((block["T"][0], block["T"][2]) for block in blocks)
+    bottom = blocks[0]["T"][1]
     cursor = x1
     for left, right in taps + [(x2 + space, x2 + space)]:
         width = (left - space - cursor) // 100 * 100
