@@ -41,7 +41,8 @@ its fingers joined into the schematic's instances. The kit's MOS models put a fi
 instance, so the grouping sets the cascode's gate resistance, and the figures hold for the joined netlist: with the
 fingers as Magic writes them the pulse bench gave 2.907 V and a cascode peak of 1.884 V at tt (`make unjoined`,
 2026-12-24, on the drawing of 51cbbf2, before the substrate ties along the stack), against 2.445 V and 1.574 V joined
-from that drawing; the datasheet's Electrical characteristics section says what this covers. The core's wiring resistance is not extracted. The other blocks, the coils, the leads and the decoupling outside
+from that drawing; the datasheet's Electrical characteristics section says what this covers. The core's wiring
+resistance is not extracted. The other blocks, the coils, the leads and the decoupling outside
 the core are simulated from their schematics. The sign-off table prints "on the schematic" for these rows, because a
 configuration of kind models carries no layout of its own; the run's netlists hold the extracted core. The PSD and the
 model's Vpp come from the Verilog-A model, whose parameters the model bench takes from block runs at the same corner.
@@ -151,9 +152,9 @@ The faults took 226 s of wall time in the same run. That run of `.ci/run`, on a 
 HOME, took 841 s of wall time on 8 cores (2026-12-25, exit 0, 309 tests passed in 20 s on eight workers, SIGNOFF
 PASS for pa_core and SIGNOFF OPEN for rieta), and its figures are those in the tables above. The run of 51cbbf2 on
 2026-12-24, on a machine that may not be this one, took 1759 s. Its figures differed from these in the third or
-fourth digit, by the drawing and by the machine: the pulse bench at tt on this machine gave 2.445 V and 93.72 % in
-band with 5551333's drawing and 2.446 V and 93.95 % with c097d5e's (`signoff sim signoff/rieta.toml pulse --corner
-tt`, 2026-12-25). Its mismatch runs stopped at the operating point for sample 25 at 1.08 V and -40 C and samples 16
+fourth digit. The pulse bench at tt on this machine gave that run's 2.445 V and 93.72 % in band with 5551333's drawing
+and 2.446 V and 93.95 % with c097d5e's (`signoff sim signoff/rieta.toml pulse --corner tt`, 2026-12-25), so at that
+bench and corner the drawing, not the machine, moved them; the other benches were not compared. Its mismatch runs stopped at the operating point for sample 25 at 1.08 V and -40 C and samples 16
 and 21 at 1.32 V and -40 C; this run's stopped for samples 16, 20 and 21 at 1.32 V and -40 C (note on the operating
 point's first iteration).
 
