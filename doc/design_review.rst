@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it and who were given only the
 requirements and the plan. They worked concrete cases by hand and reported only faults they could show. A second
 reading of the plan and the specification added case S1, a review of the revised plan added R16 to R20, and a review
-of the third revision added R21 to R25 and the faults F1 to F4, which runs beside that review found. Rows D1 to D16
+of the third revision added R21 to R25 and the faults F1 to F4, which runs beside that review found, and a review
+of the built tx_bias added R26 to R31, none of which is built or run here yet. Rows D1 to D16
 are faults that the design's own runs found later. The table keeps each finding with its failing case,
 its severity, the fix taken and the test or run that covers it, with the result of that run. Figures marked
 *schematic* or *extracted* say which netlist of tx_pa_core the run simulated. A run named by a make target runs
@@ -156,7 +157,8 @@ outside CI, and its result is given here with its corners.
      - medium
      - The driver's energy left out the second taper and the combiner's load.
      - The energy bench splits the supply energy between L1 and the rest of VDD.
-     - energy bench at tt (unmet: 40.56 pJ, of which 18.63 pJ through L1 and 19.07 pJ for the rest of VDD, listed)
+     - energy bench at tt (unmet in the CI run of c097d5e: 40.96 pJ, of which 20.47 pJ through L1 and 18.67 pJ for
+       the rest of VDD, listed)
    * - S1
      - high
      - EN falls while released and TRIG rises 0.2 ns later. The bias clamps at once, but trig_en falls only after the
@@ -350,3 +352,47 @@ outside CI, and its result is given here with its corners.
        carry an inductance that the extraction lacks.
      - The stack is to be folded and the benches are to carry the buses' estimated inductance. Not built yet.
      - pending row stack_layout_aspect
+   * - R26
+     - high
+     - A sleep of 10 to 60 ns after the settling window has closed resets the replica and the follower but not dly2,
+       so the wake-up has the kick and the boost and no settling window; the review's runs gave vgc 14 % high and
+       M1 at 1.182 V at fast after 10 ns of sleep.
+     - Every timer and hold of tx_bias is to reset within the shortest sleep that disturbs the replica, or the window
+       is to open on every rise of bias_en. Not built yet.
+     - a short-sleep bench (EN low for 5 to 160 ns after at least 1 us awake, four corners); not written yet,
+       pending row review_short_sleep
+   * - R27
+     - medium
+     - The VCAS-domain latches of the window have NMOS inputs only 2 to 4 times their PMOS loads, and their worst
+       case (ss, -40 C, VDD 1.08 V, VCAS 1.89 V) is on no corner or crossing. From reading.
+     - Longer loads or wider inputs. Not built yet.
+     - the bias bench at ss, -40 C, 1.08 V, VCAS 1.89 V with wcs and bcs passives, printing the flip times; not run,
+       pending row review_window_latch_ratio
+   * - R28
+     - medium
+     - With VCAS up and VDD at zero the VCAS-domain latches may settle with kta low, so xp_vgrk pulls vgr up against
+       xn_vgrh with tens of uA from VCAS. From reading.
+     - A series device gated by lc on xp_vgrk, or a supply order that makes the case safe. Not built yet.
+     - a supply-order bench, VCAS first and VDD first, printing each supply's current in each state; not written
+       yet, pending row review_supply_order
+   * - R29
+     - medium
+     - The window's dead band rests on a 10 % mirror skew of devices of about 1 um2, which mismatch can exceed, so
+       the pull-up and the pull-down may conduct together for the whole window. From reading.
+     - A larger skew on longer, larger mirrors. Not built yet.
+     - 30 fixed-seed mismatch samples of the bias bench at tt and fast; not run, pending row
+       review_window_mirror_skew
+   * - R30
+     - medium
+     - The settling window is a loop with no stability bench; the review saw vgc overshoot by 3.5 % at tt and 12 %
+       at fast in the bias bench, and the first pulses of a burst land while the window is open.
+     - A stability bench with the window held open. Not built yet.
+     - AC loop gain broken at the pairs' vgc input at the four corners and three rectified currents, phase margin at
+       least 50 degrees; not written yet, pending row review_window_loop_stability
+   * - R31
+     - medium
+     - The energy of a wake-up (about 530 pJ at tt in the review's run) and of the open window is not on the
+       datasheet, though a radar that sleeps between bursts pays it on every wake-up.
+     - The wake-up bench is to print the energy from EN to the settled state, and the datasheet to give it. Not
+       built yet.
+     - the wake-up bench's energy figure at the four corners; not written yet, pending row review_wakeup_energy

@@ -198,7 +198,10 @@ edge. bias_en is EN or trig_en, and it falls once trig_en has fallen, so the bia
 flight. In sleep tx_bias cuts IREF through a transmission gate, clamps vcn to VSS and vcp to VDD and pulls vgc to VSS
 through a thick-oxide switch behind a level shifter. M2 then blocks M1's leakage path. The driver header opens, and a
 thick-oxide NMOS holds the switch gate at VSS. The clock gate stops the sequencer's flops. An EN low pulse shorter
-than one CLK period still restarts the whole count, so the trigger never returns before the bias has settled again.
+than one CLK period still restarts the whole count. That the bias settles again before the trigger returns after a
+short sleep is not shown: in runs beside the design review of the built tx_bias (finding R26), a sleep of 10 ns at
+fast left vgc 14 % above its settled value at the first pulse, because the settling window's timer does not reset in
+so short a sleep. This is open, and no short-sleep bench of the project's own has run yet.
 
 The starved delay keeps a weak fixed leg, so a pulse stays short when the bias is missing (IREF absent, or cut during
 a trigger) instead of lasting as long as TRIG is high.
